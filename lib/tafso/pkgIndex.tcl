@@ -1,0 +1,1 @@
+package ifneeded tafso 0.1 [list source [file join $dir tafso.tcl]]

@@ -1,0 +1,11 @@
+package require Tcl 8.6
+package provide tafso 0.1
+
+namespace eval ::tafso {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# MODULES
+foreach module {sizes netlist} {
+    source [file join [file dirname [info script]] $module.tcl]
+}
