@@ -6,6 +6,6 @@ namespace eval ::tafso {
 }
 
 # MODULES
-foreach module {sizes netlist} {
+foreach module {sizes netlist trip budget} {
     source [file join [file dirname [info script]] $module.tcl]
 }

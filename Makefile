@@ -1,0 +1,54 @@
+MAGIC   ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TCLSH   ?= tclsh
+CONFIG  := signoff/modulator.toml
+
+CELLS   := comparator
+NETLISTS := $(CELLS:%=cells/%.spice)
+GDS      := $(CELLS:%=build/gds/%.gds)
+
+export OMP_NUM_THREADS := 1
+
+.PHONY: all cells layout signoff test check pending budget clean
+
+all: cells layout
+
+# NETLISTS
+cells: $(NETLISTS)
+
+cells/%.spice: design/sizes.tcl lib/tafso/netlist.tcl lib/tafso/sizes.tcl
+	bin/tafso netlist $* $@
+
+# LAYOUT
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl layout/draw.tcl design/sizes.tcl
+	@mkdir -p build/gds build/mag
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+# SIGN-OFF
+signoff: cells layout
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+
+# TESTS
+test:
+	$(TCLSH) tests/all.tcl
+
+check:
+	@date +"== tests, started %T"
+	$(MAKE) test
+	@date +"== sign-off, started %T"
+	$(MAKE) signoff
+	@date +"== check, ended %T"
+
+# CI BUDGET STAND-IN
+budget: layout
+	$(TCLSH) benches/budget/run.tcl
+
+clean:
+	rm -rf build

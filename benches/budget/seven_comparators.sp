@@ -1,0 +1,64 @@
+CI budget stand-in: seven comparators at 64 MHz, one ngspice thread
+* Filled in by benches/budget/run.tcl.
+.lib @LIB@ @CORNER@
+.include @NETLIST@
+.param vdd=@VDD@ tclk=15.625n
+.temp 27
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en 0 {vdd}
+vclk clk 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
+
+* SLOW SINES
+* The seven inputs sweep +-40 mV around the threshold at slightly different rates,
+* so that every comparator toggles and no two decide alike.
+vip0 inp0 0 sin(0.9 20m 311k 0 0 0)
+vin0 inn0 0 sin(0.9 20m 311k 0 0 180)
+vip1 inp1 0 sin(0.9 20m 331k 0 0 30)
+vin1 inn1 0 sin(0.9 20m 331k 0 0 210)
+vip2 inp2 0 sin(0.9 20m 347k 0 0 60)
+vin2 inn2 0 sin(0.9 20m 347k 0 0 240)
+vip3 inp3 0 sin(0.9 20m 359k 0 0 90)
+vin3 inn3 0 sin(0.9 20m 359k 0 0 270)
+vip4 inp4 0 sin(0.9 20m 373k 0 0 120)
+vin4 inn4 0 sin(0.9 20m 373k 0 0 300)
+vip5 inp5 0 sin(0.9 20m 383k 0 0 150)
+vin5 inn5 0 sin(0.9 20m 383k 0 0 330)
+vip6 inp6 0 sin(0.9 20m 397k 0 0 180)
+vin6 inn6 0 sin(0.9 20m 397k 0 0 0)
+
+x0 inp0 inn0 clk en q0 qb0 vdd vss comparator
+x1 inp1 inn1 clk en q1 qb1 vdd vss comparator
+x2 inp2 inn2 clk en q2 qb2 vdd vss comparator
+x3 inp3 inn3 clk en q3 qb3 vdd vss comparator
+x4 inp4 inn4 clk en q4 qb4 vdd vss comparator
+x5 inp5 inn5 clk en q5 qb5 vdd vss comparator
+x6 inp6 inn6 clk en q6 qb6 vdd vss comparator
+
+* LOADS
+* Each output drives about one latch input and some wire.
+cq0 q0 0 5f
+cq1 q1 0 5f
+cq2 q2 0 5f
+cq3 q3 0 5f
+cq4 q4 0 5f
+cq5 q5 0 5f
+cq6 q6 0 5f
+
+.control
+set num_threads=1
+save q0 q1 q2 q3 q4 q5 q6 clk
+tran @TSTEP@ @TSTOP@
+rusage everything
+
+* Every output must toggle, or the timing is of a dead circuit.
+meas tran edge0 when v(q0)=0.9 rise=2
+meas tran edge1 when v(q1)=0.9 rise=2
+meas tran edge2 when v(q2)=0.9 rise=2
+meas tran edge3 when v(q3)=0.9 rise=2
+meas tran edge4 when v(q4)=0.9 rise=2
+meas tran edge5 when v(q5)=0.9 rise=2
+meas tran edge6 when v(q6)=0.9 rise=2
+.endc
+.end

@@ -1,0 +1,743 @@
+# Drawing procedures shared by the analog cells. Every coordinate is in Magic's
+# internal units of 5 nm, so that all shapes stay on the manufacturing grid.
+
+namespace eval draw {
+    variable geometry [dict create]
+    variable shapes [dict create]
+    variable mag_dir build/mag
+
+    # ROUTING GRID
+    variable track_pitch 84        ;# met2 tracks, 0.42 um
+    variable track_half 28         ;# met2 track half width, covers via2
+    variable track_first 60        ;# row edge to the first track
+    variable track_facing 92       ;# between the last tracks of two facing sub-channels
+    variable track_end 38          ;# met2 beyond the outermost via
+    variable track_space 28        ;# met2 spacing
+    variable column_pitch 126      ;# met3 columns, 0.63 um
+    variable column_half 33
+    variable column_space 60
+    variable column_min 150        ;# met3 minimum area at the column width
+    variable pin_half 23           ;# met1 risers and strip extensions
+    variable row_gap 120           ;# rows with no track between them
+    variable item_gap 60           ;# diffusion to diffusion inside a row
+    variable rail_half 48
+    variable tap_half 41           ;# tap strip between rows
+    variable well_inset 40         ;# n-tap ends inside the cell's n-well
+    variable edge_margin 40
+    variable split_below 0.26      ;# the kit alternates gate contacts on shorter fingers
+}
+
+proc draw::microns {value} {
+    return [format %.3f [expr {$value * 0.005}]]
+}
+
+# SHAPES
+# Shapes are collected by layer and painted in a fixed order at the end, so that
+# a contact is never painted over by one of its own metals.
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    variable shapes
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    dict lappend shapes $layer [list $x1 $y1 $x2 $y2]
+}
+
+proc draw::via1 {x y} {
+    rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+    rect metal2 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 26}]
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+}
+
+proc draw::via2 {x y} {
+    rect metal2 [expr {$x - 37}] [expr {$y - 28}] [expr {$x + 37}] [expr {$y + 28}]
+    rect metal3 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+}
+
+proc draw::flush {} {
+    variable shapes
+    foreach layer {nwell psubdiff nsubdiff locali metal1 metal2 metal3 psubdiffcont nsubdiffcont viali via1 via2} {
+        if {![dict exists $shapes $layer]} continue
+        foreach area [dict get $shapes $layer] {
+            box values {*}$area
+            paint $layer
+        }
+    }
+    set shapes [dict create]
+}
+
+proc draw::label_port {net layer area} {
+    box values {*}$area
+    label $net c $layer
+    port make
+}
+
+# Tap strip from x1 to x2 centred on y, under a met1 strip of half height half.
+proc draw::tap {kind x1 x2 y half} {
+    if {$kind eq "ptap"} {
+        set diffusion psubdiff
+        set contact psubdiffcont
+    } else {
+        set diffusion nsubdiff
+        set contact nsubdiffcont
+    }
+    rect $diffusion $x1 [expr {$y - 41}] $x2 [expr {$y + 41}]
+    rect $contact [expr {$x1 + 24}] [expr {$y - 17}] [expr {$x2 - 24}] [expr {$y + 17}]
+    rect locali $x1 [expr {$y - 17}] $x2 [expr {$y + 17}]
+    rect viali [expr {$x1 + 40}] [expr {$y - 17}] [expr {$x2 - 40}] [expr {$y + 17}]
+    rect metal1 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# DEVICE GEOMETRY
+
+proc draw::read_mag {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set layers [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return $layers
+}
+
+proc draw::union {areas} {
+    set x1 Inf; set y1 Inf; set x2 -Inf; set y2 -Inf
+    foreach area $areas {
+        lassign $area a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    if {$x1 == Inf} {return {}}
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Generate one kit device and return its cell name. The first call for a set of
+# parameters writes the cell to mag_dir and reads back its strips and gate pads.
+proc draw::generate {model w l nf gate_side} {
+    variable geometry
+    variable mag_dir
+    set top [expr {$gate_side eq "top"}]
+    set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [list w $w l $l nf $nf guard 0 topc $top botc [expr {!$top}]]]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model draw_probe {*}$parameters
+    set cell [instance list celldef draw_probe]
+    select cell draw_probe
+    delete
+    select clear
+    if {[dict exists $geometry $cell]} {
+        return $cell
+    }
+
+    cellname filepath $cell [file normalize $mag_dir]
+    writeall force $cell
+    set layers [read_mag [file join $mag_dir $cell.mag]]
+
+    set diffusion {}
+    set extent {}
+    set strips {}
+    set pads {}
+    dict for {layer areas} $layers {
+        if {$layer eq "checkpaint"} continue
+        if {[regexp {^(ndiff|pdiff|ndiffc|pdiffc|nmos|pmos|nmoslvt|pmoslvt|pmoshvt)$} $layer]} {
+            lappend diffusion {*}$areas
+        }
+        if {$layer ni {nwell pwell}} {
+            lappend extent {*}$areas
+        }
+    }
+    foreach layer {ndiffc pdiffc} {
+        if {![dict exists $layers $layer]} continue
+        foreach area [dict get $layers $layer] {
+            lassign $area x1 y1 x2 y2
+            lappend strips [list [expr {($x1 + $x2) / 2}] [expr {$y1 - 12}] [expr {$y2 + 12}]]
+        }
+    }
+    foreach area [dict get $layers polycont] {
+        lassign $area x1 y1 x2 y2
+        lappend pads [list [expr {($x1 + $x2) / 2}] [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]]
+    }
+    if {[llength $strips] != $nf + 1 || [llength $pads] != $nf} {
+        error "$cell: expected [expr {$nf + 1}] strips and $nf gate pads, found [llength $strips] and [llength $pads]"
+    }
+    dict set geometry $cell [dict create \
+        diffusion [union $diffusion] extent [union $extent] \
+        strips [lsort -integer -index 0 $strips] pads [lsort -integer -index 0 $pads]]
+    return $cell
+}
+
+proc draw::place {name cell x y} {
+    getcell $cell child 0 0 parent ${x}i ${y}i
+    identify $name
+    select clear
+}
+
+# ROW ITEMS
+# An item is one generated cell: name, device {model w l nf}, gate net and one net per strip, left to right.
+
+proc draw::group_items {name device gate drain source {flip 0}} {
+    variable split_below
+    set nf [expr {int([dict get $device nf])}]
+    set items {}
+    if {$nf > 1 && [dict get $device l] < $split_below} {
+        set single [dict replace $device nf 1]
+        for {set finger 0} {$finger < $nf} {incr finger} {
+            set strips [list $source $drain]
+            if {($finger + $flip) % 2} {set strips [lreverse $strips]}
+            lappend items [dict create name ${name}_$finger device $single gate $gate strips $strips]
+        }
+    } else {
+        set strips {}
+        for {set strip 0} {$strip <= $nf} {incr strip} {
+            lappend strips [expr {($strip + $flip) % 2 ? $drain : $source}]
+        }
+        lappend items [dict create name $name device $device gate $gate strips $strips]
+    }
+    return $items
+}
+
+# The same items seen in a mirror: the right half of a symmetric row.
+proc draw::mirrored {items} {
+    return [lmap item [lreverse $items] {
+        dict replace $item strips [lreverse [dict get $item strips]]
+    }]
+}
+
+# Generate the row's cells and lay them out in x, centred on x = 0, with the
+# diffusion edge on the gate side at y = 0.
+proc draw::layout_row {row} {
+    variable geometry
+    variable item_gap
+    set side [dict get $row gate_side]
+    set cells {}
+    set width 0
+    foreach item [dict get $row items] {
+        set device [dict get $item device]
+        set cell [generate [dict get $device model] [dict get $device w] [dict get $device l] \
+            [expr {int([dict get $device nf])}] $side]
+        lappend cells $cell
+        lassign [dict get $geometry $cell diffusion] x1 y1 x2 y2
+        incr width [expr {$x2 - $x1}]
+    }
+    incr width [expr {$item_gap * ([llength $cells] - 1)}]
+    set x [expr {-$width / 2}]
+    set placed {}
+    foreach item [dict get $row items] cell $cells {
+        lassign [dict get $geometry $cell diffusion] x1 y1 x2 y2
+        dict set item cell $cell
+        dict set item x [expr {$x - $x1}]
+        dict set item y [expr {$side eq "top" ? -$y2 : -$y1}]
+        lappend placed $item
+        incr x [expr {$x2 - $x1 + $item_gap}]
+    }
+    dict set row items $placed
+    return $row
+}
+
+# Pins of a laid-out row, in row coordinates: {net x y_end kind}. Runs of
+# neighbouring items on one gate net share a met1 rail over their pads.
+proc draw::row_pins {row} {
+    variable geometry
+    set side [dict get $row gate_side]
+    set gates {}
+    set strips {}
+    set rails {}
+    set low Inf
+    set high -Inf
+    set run {}
+    set run_net ""
+    foreach item [concat [dict get $row items] [list {}]] {
+        set net [expr {$item eq "" ? "" : [dict get $item gate]}]
+        if {$net ne $run_net && $run ne ""} {
+            lappend rails [list $run_net $run]
+            set run {}
+        }
+        set run_net $net
+        if {$item eq ""} break
+        set cell [dict get $item cell]
+        set dx [dict get $item x]
+        set dy [dict get $item y]
+        lassign [dict get $geometry $cell extent] x1 y1 x2 y2
+        set low [expr {min($low, $y1 + $dy)}]
+        set high [expr {max($high, $y2 + $dy)}]
+        foreach pad [dict get $geometry $cell pads] {
+            lassign $pad px px1 py1 px2 py2
+            lappend run [list [expr {$px + $dx}] [expr {$px1 + $dx}] [expr {$py1 + $dy}] [expr {$px2 + $dx}] [expr {$py2 + $dy}]]
+        }
+        foreach strip [dict get $geometry $cell strips] net [dict get $item strips] {
+            lassign $strip sx sy1 sy2
+            set end [expr {$side eq "top" ? $sy1 + $dy : $sy2 + $dy}]
+            lappend strips [list $net [expr {$sx + $dx}] $end strip]
+        }
+    }
+    set rail_shapes {}
+    foreach rail $rails {
+        lassign $rail net pads
+        set first [lindex $pads 0]
+        set last [lindex $pads end]
+        if {[lindex $first 2] != [lindex $last 2]} {
+            error "gate pads of $net are not level"
+        }
+        lappend rail_shapes [list $net [lindex $first 1] [lindex $first 2] [lindex $last 3] [lindex $last 4]]
+        set end [expr {$side eq "top" ? [lindex $first 4] : [lindex $first 2]}]
+        lappend gates [list $net [lmap pad $pads {lindex $pad 0}] $end gate]
+    }
+    dict set row gate_pins $gates
+    dict set row strip_pins $strips
+    dict set row rails $rail_shapes
+    dict set row low $low
+    dict set row high $high
+    return $row
+}
+
+# CHANNEL ROUTING
+# A sub-channel holds the pins that one side of a row turns to it. Each net gets
+# one met2 segment on a track, reaching its pins and its met3 column; tracks are
+# filled left edge first, track 0 lying nearest the row.
+
+proc draw::choose_pin {xs target} {
+    set best [lindex $xs 0]
+    foreach x $xs {
+        if {abs($x - $target) < abs($best - $target)} {set best $x}
+    }
+    return $best
+}
+
+proc draw::fits {intervals x1 x2} {
+    variable track_space
+    foreach interval $intervals {
+        lassign $interval a b
+        if {$x1 < $b + $track_space && $a < $x2 + $track_space} {return 0}
+    }
+    return 1
+}
+
+# Left edge first; a segment whose mirror image (mirror: net -> net on the other
+# side of x = 0) is also present takes the lowest track that holds both, so a
+# symmetric row gets symmetric wiring. Nets in order take tracks 0, 1, ... to
+# themselves, and a mirrored pair among them is stretched to equal spans. A net
+# named more than once in order gets a track each time, joined at every pin: a
+# common net on both sides of each half of a pair shields the halves alike.
+proc draw::assign_tracks {pins columns mirror {order {}}} {
+    variable track_end
+    set points [dict create]
+    foreach pin $pins {
+        lassign $pin net xs
+        dict lappend points $net {*}$xs
+    }
+    set spans {}
+    dict for {net xs} $points {
+        set vias $xs
+        set column ""
+        if {[dict exists $columns $net]} {
+            set column [dict get $columns $net]
+            lappend xs $column
+        } elseif {[llength $xs] < 2} {
+            continue
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $track_end}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $track_end}]
+        lappend spans [list $x1 $x2 $net $vias $column]
+    }
+    set spans [lsort -integer -index 0 $spans]
+    set tracks {}
+    set assigned [dict create]
+    set segments {}
+    set reach [dict create]
+    foreach span $spans {
+        lassign $span x1 x2 net
+        dict set reach $net [expr {max(-$x1, $x2)}]
+    }
+    foreach net $order {
+        set index [lsearch -index 2 $spans $net]
+        if {$index < 0} {
+            error "ordered net $net has no segment here"
+        }
+        set span [lindex $spans $index]
+        if {[llength [lsearch -all -exact $order $net]] > 1} {
+            set half [tcl::mathfunc::max {*}[dict values $reach]]
+            lset span 0 -$half
+            lset span 1 $half
+        }
+        if {[dict exists $mirror $net] && [dict exists $reach [dict get $mirror $net]]} {
+            set half [expr {max([dict get $reach $net], [dict get $reach [dict get $mirror $net]])}]
+            lset span 0 -$half
+            lset span 1 $half
+        }
+        lappend tracks [list [lrange $span 0 1]]
+        lappend segments [list [expr {[llength $tracks] - 1}] {*}$span]
+        dict set assigned $net 1
+    }
+
+    # Pins of an ordered pair reach as deep as the deeper of the two, the shallower
+    # ending in a stub, so that both pass the same tracks.
+    set depth [dict create]
+    foreach segment $segments {
+        lassign $segment track x1 x2 net
+        dict set depth $net [expr {max($track, [dict exists $depth $net] ? [dict get $depth $net] : 0)}]
+    }
+    foreach net $order {
+        if {[dict exists $mirror $net] && [dict get $mirror $net] in $order} {
+            dict set depth $net [expr {max([dict get $depth $net], [dict get $depth [dict get $mirror $net]])}]
+        }
+    }
+    set segments [lmap segment $segments {
+        set net [lindex $segment 3]
+        if {$net in $order} {
+            lappend segment [dict get $depth $net]
+        } else {
+            lappend segment [lindex $segment 0]
+        }
+    }]
+    foreach span $spans {
+        lassign $span x1 x2 net
+        if {[dict exists $assigned $net]} continue
+        set partner ""
+        if {[dict exists $mirror $net]} {
+            foreach other $spans {
+                lassign $other a b other_net
+                if {$other_net eq [dict get $mirror $net] && $other_net ne $net
+                        && abs($a + $x2) <= 2 && abs($b + $x1) <= 2} {
+                    set partner $other
+                }
+            }
+        }
+        set group [list $span]
+        if {$partner ne "" && [fits [list [lrange $partner 0 1]] $x1 $x2]} {
+            lappend group $partner
+        }
+        set track 0
+        while {1} {
+            set intervals [expr {$track < [llength $tracks] ? [lindex $tracks $track] : {}}]
+            set ok 1
+            foreach member $group {
+                if {![fits $intervals {*}[lrange $member 0 1]]} {set ok 0}
+            }
+            if {$ok} break
+            incr track
+        }
+        while {[llength $tracks] <= $track} {lappend tracks {}}
+        foreach member $group {
+            lset tracks $track [concat [lindex $tracks $track] [list [lrange $member 0 1]]]
+            lappend segments [list $track {*}$member $track]
+            dict set assigned [lindex $member 2] 1
+        }
+    }
+    return [list [llength $tracks] $segments]
+}
+
+# Pins of one side of a row as the channel router takes them: {net {x ...}}.
+# A gate pin is one x per rail, the pad nearest the net's column (or the cell's
+# axis); a strip pin is its own x. Rail nets next to their rail are left out.
+proc draw::side_pins {row side columns direct} {
+    set result {}
+    if {$side eq [dict get $row gate_side]} {
+        foreach pin [dict get $row gate_pins] {
+            lassign $pin net xs end
+            set target [expr {[dict exists $columns $net] ? [dict get $columns $net] : 0}]
+            lappend result [list $net [list [choose_pin $xs $target]] $end gate]
+        }
+    } else {
+        foreach pin [dict get $row strip_pins] {
+            lassign $pin net x end
+            if {$net eq $direct} continue
+            lappend result [list $net [list $x] $end strip]
+        }
+    }
+    return $result
+}
+
+# CELL
+# rows: bottom to top, each a dict {gate_side items ?well nwell? ?gap G?
+# ?tap_below {KIND NET}? ?order_bottom NETS? ?order_top NETS?}, where gap is the
+# least distance from the row below. columns: slots left to right,
+# each a list of nets that share one met3 column at different heights.
+
+proc draw::column_positions {columns} {
+    variable column_pitch
+    set positions [dict create]
+    set count [llength $columns]
+    set slot 0
+    foreach nets $columns {
+        foreach net $nets {
+            dict set positions $net [expr {($slot * 2 - ($count - 1)) * $column_pitch / 2}]
+        }
+        incr slot
+    }
+    return $positions
+}
+
+proc draw::build {cell rows columns rail_bottom rail_top ports mirror} {
+    variable geometry
+    variable shapes
+    variable track_pitch
+    variable track_half
+    variable track_first
+    variable track_facing
+    variable column_half
+    variable column_space
+    variable column_min
+    variable pin_half
+    variable row_gap
+    variable rail_half
+    variable edge_margin
+    variable tap_half
+    variable well_inset
+    variable mag_dir
+
+    file mkdir $mag_dir
+    load $cell -silent
+    cellname filepath $cell [file normalize $mag_dir]
+    units internal
+    snap internal
+    drc off
+    set shapes [dict create]
+    set column_x [column_positions $columns]
+
+    # SUB-CHANNELS
+    set laid [lmap row $rows {row_pins [layout_row $row]}]
+    set last [expr {[llength $laid] - 1}]
+    set places [dict create]
+    set index 0
+    foreach row $laid {
+        foreach side {bottom top} {
+            set direct ""
+            if {$side eq "bottom" && $index == 0} {set direct $rail_bottom}
+            if {$side eq "top" && $index == $last} {set direct $rail_top}
+            set pins [side_pins $row $side $column_x $direct]
+            foreach pin $pins {dict set places [lindex $pin 0] "$index $side" 1}
+            if {$direct ne ""} {
+                foreach pin [dict get $row strip_pins] {
+                    if {[lindex $pin 0] eq $direct && $side ne [dict get $row gate_side]} {
+                        dict set places $direct rail 1
+                    }
+                }
+            }
+            set order [expr {[dict exists $row order_$side] ? [dict get $row order_$side] : {}}]
+            lassign [assign_tracks [lmap pin $pins {lrange $pin 0 1}] $column_x $mirror $order] tracks segments
+            if {[info exists ::env(DRAW_TRACE)]} {
+                puts "row $index $side tracks: [lmap segment $segments {list [lindex $segment 0] [lindex $segment 3]}]"
+            }
+            dict set row $side [dict create pins $pins tracks $tracks segments $segments direct $direct]
+        }
+        lset laid $index $row
+        incr index
+    }
+    dict for {net where} $places {
+        if {[dict size $where] > 1 && ![dict exists $column_x $net]} {
+            error "net $net reaches [dict size $where] sub-channels and has no column"
+        }
+    }
+
+    # VERTICAL STACK
+    set cursor [expr {2 * $rail_half}]
+    set kind rail
+    set previous_edge $cursor
+    set taps {}
+    set index 0
+    foreach row $laid {
+        if {[dict exists $row tap_below]} {
+            lassign [dict get $row tap_below] tap_kind tap_net
+            set tap_y [expr {$cursor + ($kind eq "track" ? $track_first : $row_gap) + $tap_half}]
+            lappend taps [list $tap_kind $tap_net $tap_y]
+            dict set row tap_y $tap_y
+            set cursor [expr {$tap_y + $tap_half}]
+            set kind rail
+        }
+        set count [dict get $row bottom tracks]
+        set ys {}
+        if {$count > 0} {
+            set lowest [expr {$cursor + ($kind eq "track" ? $track_facing : $track_first)}]
+            for {set track 0} {$track < $count} {incr track} {
+                lappend ys [expr {$lowest + ($count - 1 - $track) * $track_pitch}]
+            }
+            set edge [expr {[lindex $ys 0] + $track_first}]
+        } else {
+            set edge [expr {$cursor + ($kind eq "track" ? $track_first : $row_gap)}]
+        }
+        if {[dict exists $row gap]} {
+            set edge [expr {max($edge, $previous_edge + [dict get $row gap])}]
+        }
+        dict set row bottom ys $ys
+        set base [expr {$edge - [dict get $row low]}]
+        dict set row base $base
+        set top_edge [expr {$base + [dict get $row high]}]
+        set count [dict get $row top tracks]
+        set ys {}
+        for {set track 0} {$track < $count} {incr track} {
+            lappend ys [expr {$top_edge + $track_first + $track * $track_pitch}]
+        }
+        dict set row top ys $ys
+        if {$count > 0} {
+            set cursor [lindex $ys end]
+            set kind track
+        } else {
+            set cursor $top_edge
+            set kind edge
+        }
+        set previous_edge $top_edge
+        if {[info exists ::env(DRAW_TRACE)]} {
+            puts "row $index from [microns $edge] to [microns $top_edge] um"
+        }
+        lset laid $index $row
+        incr index
+    }
+    set rail_low_y $rail_half
+    set rail_high_y [expr {$cursor + ($kind eq "track" ? $track_first : $row_gap) + $rail_half}]
+    set height [expr {$rail_high_y + $rail_half}]
+
+    # DEVICES AND GATE RAILS
+    set column_ys [dict create]
+    foreach row $laid {
+        set base [dict get $row base]
+        foreach item [dict get $row items] {
+            place [dict get $item name] [dict get $item cell] [dict get $item x] [expr {$base + [dict get $item y]}]
+        }
+        foreach rail [dict get $row rails] {
+            lassign $rail net x1 y1 x2 y2
+            rect metal1 $x1 [expr {$y1 + $base}] $x2 [expr {$y2 + $base}]
+        }
+
+        # TRACKS, PINS AND VIAS
+        foreach side {bottom top} {
+            set channel [dict get $row $side]
+            set ends [dict create]
+            foreach pin [dict get $channel pins] {
+                lassign $pin net xs end
+                foreach x $xs {dict set ends $net $x [expr {$end + $base}]}
+            }
+            foreach segment [dict get $channel segments] {
+                lassign $segment track x1 x2 net xs column depth
+                set y [lindex [dict get $channel ys] $track]
+                set deep [lindex [dict get $channel ys] $depth]
+                rect metal2 $x1 [expr {$y - $track_half}] $x2 [expr {$y + $track_half}]
+                foreach x $xs {
+                    set end [dict get $ends $net $x]
+                    set tip [expr {$side eq "top" ? $deep + 32 : $deep - 32}]
+                    rect metal1 [expr {$x - $pin_half}] $end [expr {$x + $pin_half}] $tip
+                    via1 $x $y
+                }
+                if {$column ne ""} {
+                    via2 $column $y
+                    dict lappend column_ys $net $y
+                }
+            }
+            set direct [dict get $channel direct]
+            if {$direct ne "" && $side ne [dict get $row gate_side]} {
+                set rail_y [expr {$side eq "bottom" ? $rail_low_y : $rail_high_y}]
+                foreach pin [dict get $row strip_pins] {
+                    lassign $pin net x end
+                    if {$net ne $direct} continue
+                    rect metal1 [expr {$x - $pin_half}] [expr {$end + $base}] [expr {$x + $pin_half}] $rail_y
+                }
+            }
+        }
+    }
+
+    # COLUMNS
+    set stacks [list $rail_bottom $rail_low_y $rail_top $rail_high_y]
+    foreach tap $taps {
+        lassign $tap tap_kind tap_net tap_y
+        if {![dict exists $column_x $tap_net]} {
+            error "tap on $tap_net has no column to reach it"
+        }
+        lappend stacks $tap_net $tap_y
+        dict lappend column_ys $tap_net $tap_y
+    }
+    foreach {net rail_y} $stacks {
+        if {[dict exists $column_ys $net] && [dict exists $column_x $net]} {
+            set x [dict get $column_x $net]
+            via1 $x $rail_y
+            via2 $x $rail_y
+            dict lappend column_ys $net $rail_y
+        }
+    }
+    set spans [dict create]
+    dict for {net ys} $column_ys {
+        set x [dict get $column_x $net]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - $column_half}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + $column_half}]
+        if {$high - $low < $column_min} {
+            set middle [expr {($low + $high) / 2}]
+            set low [expr {$middle - $column_min / 2}]
+            set high [expr {$middle + $column_min / 2}]
+        }
+        dict for {other span} $spans {
+            lassign $span other_x other_low other_high
+            if {$other_x == $x && $low < $other_high + $column_space && $other_low < $high + $column_space} {
+                error "columns of $net and $other overlap"
+            }
+        }
+        dict set spans $net [list $x $low $high]
+        rect metal3 [expr {$x - $column_half}] $low [expr {$x + $column_half}] $high
+    }
+
+    # RAILS, TAPS AND WELL
+    set extent 0
+    dict for {layer areas} $shapes {
+        foreach area $areas {
+            set extent [expr {max($extent, abs([lindex $area 0]), abs([lindex $area 2]))}]
+        }
+    }
+    foreach row $laid {
+        foreach item [dict get $row items] {
+            lassign [dict get $geometry [dict get $item cell] extent] x1 y1 x2 y2
+            set x [dict get $item x]
+            set extent [expr {max($extent, abs($x1 + $x), abs($x2 + $x))}]
+        }
+    }
+    set half_width [expr {$extent + $edge_margin}]
+    tap ptap -$half_width $half_width $rail_low_y $rail_half
+    tap ntap [expr {-$half_width + $well_inset}] [expr {$half_width - $well_inset}] $rail_high_y $rail_half
+    rect metal1 -$half_width [expr {$rail_high_y - $rail_half}] $half_width [expr {$rail_high_y + $rail_half}]
+    foreach tap $taps {
+        lassign $tap tap_kind tap_net tap_y
+        tap $tap_kind -$half_width $half_width $tap_y $tap_half
+    }
+    # The n-well starts halfway between its first row and whatever lies below.
+    set well_low ""
+    set below_edge ""
+    foreach row $laid {
+        set base [dict get $row base]
+        if {[dict exists $row well] && [dict get $row well] eq "nwell"} {
+            if {[dict exists $row tap_y]} {
+                set below_edge [expr {[dict get $row tap_y] + $tap_half}]
+            }
+            set well_low [expr {($below_edge + $base + [dict get $row low]) / 2}]
+            break
+        }
+        set below_edge [expr {$base + [dict get $row high]}]
+    }
+    if {$well_low ne ""} {
+        rect nwell -$half_width $well_low $half_width [expr {$height + 30}]
+    }
+
+    # PORTS
+    foreach net $ports {
+        if {$net eq $rail_bottom} {
+            set area [list -$half_width 0 $half_width [expr {2 * $rail_half}]]
+            set layer metal1
+        } elseif {$net eq $rail_top} {
+            set area [list -$half_width [expr {$height - 2 * $rail_half}] $half_width $height]
+            set layer metal1
+        } elseif {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] x low high
+            set area [list [expr {$x - $column_half}] $low [expr {$x + $column_half}] $high]
+            set layer metal3
+        } else {
+            error "port $net has no column"
+        }
+        lappend labels [list $net $layer $area]
+    }
+    flush
+    foreach label $labels {label_port {*}$label}
+    select top cell
+    return [list [expr {2 * $half_width}] $height]
+}

@@ -1,0 +1,37 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# COMMITTED NETLIST
+test netlist-committed {cells/comparator.spice is what the writer gives for design/sizes.tcl} -body {
+    set handle [open [file join $test_root cells comparator.spice] r]
+    set committed [read $handle]
+    close $handle
+    expr {$committed eq [::tafso::netlist::write comparator]}
+} -result 1
+
+test netlist-fingers {one instance per finger} -body {
+    set sizes [dict create comparator [dict create \
+        pair {model nfet_01v8 w 2 l 0.5 nf 3} tail {model nfet_01v8 w 1 l 0.15 nf 1} \
+        latch_n {model nfet_01v8 w 1 l 0.15 nf 1} latch_p {model pfet_01v8_hvt w 1 l 0.15 nf 1} \
+        reset {model pfet_01v8_hvt w 1 l 0.15 nf 1} logic_n {model nfet_01v8 w 1 l 0.15 nf 1} \
+        logic_p {model pfet_01v8_hvt w 1 l 0.15 nf 1}]]
+    regexp -all -line {^XINP_\d fn inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5$} [::tafso::netlist::comparator $sizes]
+} -result 3
+
+# BAD SIZES
+test netlist-missing-group {a group without a size fails} -body {
+    ::tafso::netlist::comparator [dict create comparator [dict create pair {model nfet_01v8 w 2 l 0.5 nf 3}]]
+} -returnCodes error -match glob -result {no size for comparator *}
+
+test netlist-bad-width {a width that is not a positive number fails} -body {
+    ::tafso::sizes::device [dict create c [dict create g {model nfet_01v8 w abc l 0.5 nf 1}]] c g
+} -returnCodes error -result {size of c g has a bad w: abc}
+
+test netlist-missing-file {a missing sizes file fails} -body {
+    ::tafso::sizes::load [file join $test_root tests cases no_such_sizes.tcl]
+} -returnCodes error -match glob -result {sizes file not found: *}
+
+test netlist-unknown-cell {an unknown cell fails} -body {
+    ::tafso::netlist::write nocell
+} -returnCodes error -result {no netlist writer for cell 'nocell'}
+
+cleanupTests
