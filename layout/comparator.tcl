@@ -10,7 +10,7 @@ if {[catch {
     source layout/draw.tcl
     source lib/tafso/sizes.tcl
     set sizes [::tafso::sizes::load [file join $root design sizes.tcl]]
-    foreach group {pair tail latch_n latch_p reset logic_n logic_p} {
+    foreach group {pair tail latch_n latch_p reset gate_n gate_p buffer_n buffer_p sr_n sr_p} {
         set $group [::tafso::sizes::device $sizes comparator $group]
     }
 
@@ -41,61 +41,74 @@ if {[catch {
         }
     }
 
-    # ROWS, BOTTOM TO TOP
-    set logic_n_left [concat \
-        [draw::group_items SQN3 $logic_n vdd sq2 vss] \
-        [draw::group_items SQN2 $logic_n qb sq1 sq2] \
-        [draw::group_items SQN1 $logic_n outn q sq1]]
-    set logic_n_right [draw::mirrored [concat \
-        [draw::group_items SBN3 $logic_n en sb2 vss] \
-        [draw::group_items SBN2 $logic_n q sb1 sb2] \
-        [draw::group_items SBN1 $logic_n outp qb sb1]]]
-    set clock_n [concat \
-        [draw::group_items GN2 $logic_n en gn vss] \
-        [draw::group_items GN1 $logic_n clk clkb gn] \
-        [draw::group_items GN3 $logic_n clkb clkg vss]]
+    # One dummy finger at each end, on its own diffusion one item gap away, so the
+    # outer fingers see the same neighbour as the inner ones. Gate and strips go
+    # to vss, which LVS drops as a shorted device.
+    set dummy [dict replace $pair nf 1]
+    set pair_items [concat [draw::dummy_items DL $dummy vss] $pair_items [draw::dummy_items DR $dummy vss]]
 
-    set latch_left [draw::group_items LNP $latch_n outp outn fn]
-    set latch_right [draw::mirrored [draw::group_items LNN $latch_n outn outp fp]]
+    # LATCH N ROW
+    # The SR latch halves sit next to the latch, the buffers outside them and the
+    # clock gate at the right end, clear of the symmetric core.
+    set latch_n_left [concat \
+        [draw::group_items BNN2 $buffer_n vdd bn vss] \
+        [draw::group_items BNN1 $buffer_n outn sn bn] \
+        [draw::group_items SBN2 $sr_n q qb vss] \
+        [draw::group_items SBN1 $sr_n sn qb vss] \
+        [draw::group_items LNP $latch_n outp outn fn]]
+    set latch_n_right [concat \
+        [draw::mirrored [concat \
+            [draw::group_items BPN2 $buffer_n en bp vss] \
+            [draw::group_items BPN1 $buffer_n outp sp bp] \
+            [draw::group_items SQN2 $sr_n qb q vss] \
+            [draw::group_items SQN1 $sr_n sp q vss] \
+            [draw::group_items LNN $latch_n outn outp fp]]] \
+        [draw::group_items GN2 $gate_n en gn vss] \
+        [draw::group_items GN1 $gate_n clk clkb gn] \
+        [draw::group_items GN3 $gate_n clkb clkg vss]]
 
+    # UPPER P ROW
     set upper_left [concat \
+        [draw::group_items BNP2 $buffer_p vdd sn vdd] \
+        [draw::group_items BNP1 $buffer_p outn sn vdd] \
+        [draw::group_items SBP2 $sr_p q sb vdd] \
+        [draw::group_items SBP1 $sr_p sn qb sb] \
         [draw::group_items RFP $reset clkg fn vdd] \
         [draw::group_items ROP $reset clkg outn vdd] \
         [draw::group_items LPP $latch_p outp outn vdd]]
-    set upper_right [draw::mirrored [concat \
-        [draw::group_items RFN $reset clkg fp vdd] \
-        [draw::group_items RON $reset clkg outp vdd] \
-        [draw::group_items LPN $latch_p outn outp vdd]]]
+    set upper_right [concat \
+        [draw::mirrored [concat \
+            [draw::group_items BPP2 $buffer_p en sp vdd] \
+            [draw::group_items BPP1 $buffer_p outp sp vdd] \
+            [draw::group_items SQP2 $sr_p qb sq vdd] \
+            [draw::group_items SQP1 $sr_p sp q sq] \
+            [draw::group_items RFN $reset clkg fp vdd] \
+            [draw::group_items RON $reset clkg outp vdd] \
+            [draw::group_items LPN $latch_p outn outp vdd]]] \
+        [draw::group_items GP1 $gate_p clk clkb vdd] \
+        [draw::group_items GP2 $gate_p en clkb vdd] \
+        [draw::group_items GP3 $gate_p clkb clkg vdd]]
 
-    set logic_p_left [concat \
-        [draw::group_items SQP3 $logic_p vdd q vdd] \
-        [draw::group_items SQP2 $logic_p qb q vdd] \
-        [draw::group_items SQP1 $logic_p outn q vdd]]
-    set logic_p_right [draw::mirrored [concat \
-        [draw::group_items SBP3 $logic_p en qb vdd] \
-        [draw::group_items SBP2 $logic_p q qb vdd] \
-        [draw::group_items SBP1 $logic_p outp qb vdd]]]
-    set clock_p [concat \
-        [draw::group_items GP1 $logic_p clk clkb vdd] \
-        [draw::group_items GP2 $logic_p en clkb vdd] \
-        [draw::group_items GP3 $logic_p clkb clkg vdd]]
-
+    # ROWS, BOTTOM TO TOP
     # Tail tracks on both sides of fn and of fp give the two drains of the pair the
     # same coupling. The taps under the pair and at the well edge keep every
-    # n-diffusion within the 15 um latch-up distance of a substrate tap.
+    # n-diffusion within the 15 um latch-up distance of a substrate tap. In the two
+    # gate channels of the logic, q and qb trade places so that each passes as
+    # near outn as outp over the whole cell.
     set rows [list \
-        [dict create gate_side top items [concat $logic_n_left $clock_n $logic_n_right]] \
         [dict create gate_side bottom items [draw::group_items TAIL $tail clkg tail vss]] \
         [dict create gate_side top items $pair_items tap_below {ptap vss} order_bottom {tail fn tail fp tail}] \
-        [dict create gate_side bottom items [concat $latch_left $latch_right]] \
-        [dict create gate_side top items [concat $upper_left $upper_right] well nwell tap_below {ptap vss}] \
-        [dict create gate_side bottom items [concat $logic_p_left $clock_p $logic_p_right] well nwell]]
+        [dict create gate_side bottom items [concat $latch_n_left $latch_n_right] axis [llength $latch_n_left] \
+            order_bottom {q outn outp qb}] \
+        [dict create gate_side top items [concat $upper_left $upper_right] axis [llength $upper_left] \
+            well nwell tap_below {ptap vss} order_top {qb outn outp q}]]
 
-    # Columns left to right, mirrored about clkg so that fn, fp, outn and outp see
-    # like neighbours.
-    set columns {tail q outn fn vdd inp clk clkg clkb inn en fp outp qb vss}
+    # Columns left to right, mirrored about clkg so that the halves of the latch,
+    # the buffers and the SR latch see like neighbours. The empty slots bring each
+    # column over its pins, which keeps the segments short.
+    set columns {tail {} {} {} {} {} {} vdd {} {} sn {} qb fn outn inp clkg inn outp fp q {} sp {} {} en {} {} clk {} clkb {} vss}
     set ports {inp inn clk en q qb vdd vss}
-    set mirror {fn fp fp fn outn outp outp outn inp inn inn inp q qb qb q}
+    set mirror {fn fp fp fn outn outp outp outn inp inn inn inp q qb qb q sn sp sp sn bn bp bp bn sb sq sq sb}
 
     lassign [draw::build comparator $rows $columns vss vdd $ports $mirror] width height
     puts "comparator: [draw::microns $width] um x [draw::microns $height] um"

@@ -181,6 +181,7 @@ proc draw::place {name cell x y} {
 
 # ROW ITEMS
 # An item is one generated cell: name, device {model w l nf}, gate net and one net per strip, left to right.
+# A dummy item has its gate pads tied to its strips in met1 and joins no gate rail.
 
 proc draw::group_items {name device gate drain source {flip 0}} {
     variable split_below
@@ -203,6 +204,12 @@ proc draw::group_items {name device gate drain source {flip 0}} {
     return $items
 }
 
+proc draw::dummy_items {name device net} {
+    return [lmap item [group_items $name $device $net $net $net] {
+        dict set item dummy 1
+    }]
+}
+
 # The same items seen in a mirror: the right half of a symmetric row.
 proc draw::mirrored {items} {
     return [lmap item [lreverse $items] {
@@ -211,7 +218,9 @@ proc draw::mirrored {items} {
 }
 
 # Generate the row's cells and lay them out in x, centred on x = 0, with the
-# diffusion edge on the gate side at y = 0.
+# diffusion edge on the gate side at y = 0. A row with an axis N puts x = 0 in
+# the middle of the gap before item N instead, for a symmetric core with more
+# items on one side.
 proc draw::layout_row {row} {
     variable geometry
     variable item_gap
@@ -228,6 +237,13 @@ proc draw::layout_row {row} {
     }
     incr width [expr {$item_gap * ([llength $cells] - 1)}]
     set x [expr {-$width / 2}]
+    if {[dict exists $row axis]} {
+        set x [expr {$item_gap / 2}]
+        foreach cell [lrange $cells 0 [dict get $row axis]-1] {
+            lassign [dict get $geometry $cell diffusion] x1 y1 x2 y2
+            incr x [expr {$x1 - $x2 - $item_gap}]
+        }
+    }
     set placed {}
     foreach item [dict get $row items] cell $cells {
         lassign [dict get $geometry $cell diffusion] x1 y1 x2 y2
@@ -253,8 +269,10 @@ proc draw::row_pins {row} {
     set high -Inf
     set run {}
     set run_net ""
+    set ties {}
     foreach item [concat [dict get $row items] [list {}]] {
         set net [expr {$item eq "" ? "" : [dict get $item gate]}]
+        if {$item ne "" && [dict exists $item dummy]} {set net ""}
         if {$net ne $run_net && $run ne ""} {
             lappend rails [list $run_net $run]
             set run {}
@@ -267,9 +285,13 @@ proc draw::row_pins {row} {
         lassign [dict get $geometry $cell extent] x1 y1 x2 y2
         set low [expr {min($low, $y1 + $dy)}]
         set high [expr {max($high, $y2 + $dy)}]
-        foreach pad [dict get $geometry $cell pads] {
-            lassign $pad px px1 py1 px2 py2
-            lappend run [list [expr {$px + $dx}] [expr {$px1 + $dx}] [expr {$py1 + $dy}] [expr {$px2 + $dx}] [expr {$py2 + $dy}]]
+        if {[dict exists $item dummy]} {
+            lappend ties [dummy_tie $cell $side $dx $dy]
+        } else {
+            foreach pad [dict get $geometry $cell pads] {
+                lassign $pad px px1 py1 px2 py2
+                lappend run [list [expr {$px + $dx}] [expr {$px1 + $dx}] [expr {$py1 + $dy}] [expr {$px2 + $dx}] [expr {$py2 + $dy}]]
+            }
         }
         foreach strip [dict get $geometry $cell strips] net [dict get $item strips] {
             lassign $strip sx sy1 sy2
@@ -291,10 +313,28 @@ proc draw::row_pins {row} {
     }
     dict set row gate_pins $gates
     dict set row strip_pins $strips
-    dict set row rails $rail_shapes
+    dict set row rails [concat $rail_shapes $ties]
     dict set row low $low
     dict set row high $high
     return $row
+}
+
+# One met1 plate from the gate pads over the gate-side ends of the strips.
+proc draw::dummy_tie {cell side dx dy} {
+    variable geometry
+    variable pin_half
+    set strips [dict get $geometry $cell strips]
+    set pads [dict get $geometry $cell pads]
+    set x1 [expr {[lindex $strips 0 0] - $pin_half}]
+    set x2 [expr {[lindex $strips end 0] + $pin_half}]
+    if {$side eq "top"} {
+        set y1 [expr {[lindex $strips 0 2] - 2 * $pin_half}]
+        set y2 [tcl::mathfunc::max {*}[lmap pad $pads {lindex $pad 4}]]
+    } else {
+        set y1 [tcl::mathfunc::min {*}[lmap pad $pads {lindex $pad 2}]]
+        set y2 [expr {[lindex $strips 0 1] + 2 * $pin_half}]
+    }
+    return [list tie [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
 # CHANNEL ROUTING
@@ -435,7 +475,8 @@ proc draw::assign_tracks {pins columns mirror {order {}}} {
 
 # Pins of one side of a row as the channel router takes them: {net {x ...}}.
 # A gate pin is one x per rail, the pad nearest the net's column (or the cell's
-# axis); a strip pin is its own x. Rail nets next to their rail are left out.
+# axis); a strip pin is its own x. Strips on the net of the rail or tap they
+# face are left out.
 proc draw::side_pins {row side columns direct} {
     set result {}
     if {$side eq [dict get $row gate_side]} {
@@ -455,10 +496,11 @@ proc draw::side_pins {row side columns direct} {
 }
 
 # CELL
-# rows: bottom to top, each a dict {gate_side items ?well nwell? ?gap G?
+# rows: bottom to top, each a dict {gate_side items ?well nwell? ?gap G? ?axis N?
 # ?tap_below {KIND NET}? ?order_bottom NETS? ?order_top NETS?}, where gap is the
 # least distance from the row below. columns: slots left to right,
 # each a list of nets that share one met3 column at different heights.
+# Strips on the net of a tap run straight to it in met1 when they face it.
 
 proc draw::column_positions {columns} {
     variable column_pitch
@@ -511,6 +553,12 @@ proc draw::build {cell rows columns rail_bottom rail_top ports mirror} {
             set direct ""
             if {$side eq "bottom" && $index == 0} {set direct $rail_bottom}
             if {$side eq "top" && $index == $last} {set direct $rail_top}
+            if {$side eq "bottom" && $index > 0 && [dict exists $row tap_below]} {
+                set direct [lindex [dict get $row tap_below] 1]
+            }
+            if {$side eq "top" && $index < $last && [dict exists [lindex $laid $index+1] tap_below]} {
+                set direct [lindex [dict get [lindex $laid $index+1] tap_below] 1]
+            }
             set pins [side_pins $row $side $column_x $direct]
             foreach pin $pins {dict set places [lindex $pin 0] "$index $side" 1}
             if {$direct ne ""} {
@@ -595,7 +643,9 @@ proc draw::build {cell rows columns rail_bottom rail_top ports mirror} {
 
     # DEVICES AND GATE RAILS
     set column_ys [dict create]
+    set above 0
     foreach row $laid {
+        incr above
         set base [dict get $row base]
         foreach item [dict get $row items] {
             place [dict get $item name] [dict get $item cell] [dict get $item x] [expr {$base + [dict get $item y]}]
@@ -632,6 +682,12 @@ proc draw::build {cell rows columns rail_bottom rail_top ports mirror} {
             set direct [dict get $channel direct]
             if {$direct ne "" && $side ne [dict get $row gate_side]} {
                 set rail_y [expr {$side eq "bottom" ? $rail_low_y : $rail_high_y}]
+                if {$side eq "bottom" && [dict exists $row tap_y]} {
+                    set rail_y [dict get $row tap_y]
+                }
+                if {$side eq "top" && $above < [llength $laid]} {
+                    set rail_y [dict get [lindex $laid $above] tap_y]
+                }
                 foreach pin [dict get $row strip_pins] {
                     lassign $pin net x end
                     if {$net ne $direct} continue

@@ -15,7 +15,7 @@ set corners {
 }
 
 # Shifted device, its gate net and the sign of the gate source for a positive threshold shift
-set shifts {INP {inp 1} LNP {outp 1} LPP {outp -1} ROP {clkg -1} RFP {clkg -1} SQN1 {outn 1} SQP1 {outn -1}}
+set shifts {INP {inp 1} LNP {outp 1} LPP {outp -1} ROP {clkg -1} RFP {clkg -1} BNN1 {outn 1} BNP1 {outn -1}}
 set shift_mv 10
 
 proc fail {message} {
@@ -39,10 +39,10 @@ proc spit {path text} {
 # OPTIONS
 set arguments [lassign $argv kind]
 if {![dict exists $decks $kind]} {
-    fail "usage: tclsh benches/design/comparator.tcl [join [dict keys $decks] |] ?-corner tt|ss|ff? ?-seeds N? ?-first N? ?-vcm V? ?-temp C? ?-vdd V? ?-jobs N? ?-out DIR?"
+    fail "usage: tclsh benches/design/comparator.tcl [join [dict keys $decks] |] ?-corner tt|ss|ff? ?-seeds N? ?-first N? ?-vcm V? ?-temp C? ?-vdd V? ?-jobs N? ?-out DIR? ?-netlist FILE?"
 }
 set options [dict create -corner tt -seeds 30 -first 1 -vcm 0.9 -jobs 4 -temp "" -vdd "" \
-    -out [file join $root build design comparator]]
+    -out [file join $root build design comparator] -netlist [file join $root cells comparator.spice]]
 if {[llength $arguments] % 2} {
     fail "options come in pairs"
 }
@@ -87,11 +87,15 @@ switch -- $kind {
         dict set jobs run {seed "" device ""}
     }
 }
-set folder [file join [dict get $options -out] $kind \
-    ${corner}_[dict get $setting vdd]V_[dict get $setting temp]C_vcm[dict get $options -vcm]]
+set folder [file normalize [file join [dict get $options -out] $kind \
+    ${corner}_[dict get $setting vdd]V_[dict get $setting temp]C_vcm[dict get $options -vcm]]]
 file mkdir $folder
 set template [slurp [file join $root benches design [dict get $decks $kind]]]
-set netlist [slurp [file join $root cells comparator.spice]]
+set netlist_path [file normalize [dict get $options -netlist]]
+if {![file readable $netlist_path]} {
+    fail "no netlist $netlist_path"
+}
+set netlist [slurp $netlist_path]
 
 # A series source on every finger's gate raises the threshold of one side by shift_mv.
 proc shifted_netlist {device} {
@@ -120,7 +124,7 @@ proc shifted_netlist {device} {
 
 proc deck {job seed device} {
     global template section setting options root folder
-    set include [file join $root cells comparator.spice]
+    set include $::netlist_path
     if {$device ne ""} {
         set include [file join $folder $job.spice]
         spit $include [shifted_netlist $device]
@@ -145,7 +149,9 @@ proc deck {job seed device} {
 }
 
 # RUNS
+# ngspice writes model warnings (bsim4v5.out) into its working folder, so it runs in the run folder.
 set ::env(OMP_NUM_THREADS) 1
+cd $folder
 set pending [dict keys $jobs]
 set running 0
 set results [dict create]

@@ -5,7 +5,7 @@
 .temp 27
 
 .param vdd=1.8 vcm=0.9 period=15.625n
-.param tswitch=12n tread=24.5n
+.param tswitch=12n
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}

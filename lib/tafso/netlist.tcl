@@ -18,24 +18,20 @@ proc ::tafso::netlist::header {cell} {
 }
 
 proc ::tafso::netlist::comparator {sizes} {
-    set get [list ::tafso::sizes::device $sizes comparator]
-    set pair [{*}$get pair]
-    set tail [{*}$get tail]
-    set latch_n [{*}$get latch_n]
-    set latch_p [{*}$get latch_p]
-    set reset [{*}$get reset]
-    set logic_n [{*}$get logic_n]
-    set logic_p [{*}$get logic_p]
+    set groups {pair tail latch_n latch_p reset gate_n gate_p buffer_n buffer_p sr_n sr_p}
+    foreach group $groups {
+        set $group [::tafso::sizes::device $sizes comparator $group]
+    }
 
     set out [list [header comparator] ".subckt comparator inp inn clk en q qb vdd vss"]
 
     lappend out "* CLOCK GATE"
-    lappend out [device GN1 clkb clk gn vss $logic_n]
-    lappend out [device GN2 gn en vss vss $logic_n]
-    lappend out [device GP1 clkb clk vdd vdd $logic_p]
-    lappend out [device GP2 clkb en vdd vdd $logic_p]
-    lappend out [device GN3 clkg clkb vss vss $logic_n]
-    lappend out [device GP3 clkg clkb vdd vdd $logic_p]
+    lappend out [device GN1 clkb clk gn vss $gate_n]
+    lappend out [device GN2 gn en vss vss $gate_n]
+    lappend out [device GP1 clkb clk vdd vdd $gate_p]
+    lappend out [device GP2 clkb en vdd vdd $gate_p]
+    lappend out [device GN3 clkg clkb vss vss $gate_n]
+    lappend out [device GP3 clkg clkb vdd vdd $gate_p]
 
     lappend out "* STRONGARM LATCH"
     lappend out [device TAIL tail clkg vss vss $tail]
@@ -50,20 +46,28 @@ proc ::tafso::netlist::comparator {sizes} {
     lappend out [device RFP fn clkg vdd vdd $reset]
     lappend out [device RFN fp clkg vdd vdd $reset]
 
+    lappend out "* OUTPUT BUFFERS"
+    lappend out "* sn = nand(outn, vdd), sp = nand(outp, en): equal loads on outn and outp, reset to the same"
+    lappend out "* state every period so the SR latch leaves no memory on them, and sp high while en is low"
+    lappend out [device BNN1 sn outn bn vss $buffer_n]
+    lappend out [device BNN2 bn vdd vss vss $buffer_n]
+    lappend out [device BNP1 sn outn vdd vdd $buffer_p]
+    lappend out [device BNP2 sn vdd vdd vdd $buffer_p]
+    lappend out [device BPN1 sp outp bp vss $buffer_n]
+    lappend out [device BPN2 bp en vss vss $buffer_n]
+    lappend out [device BPP1 sp outp vdd vdd $buffer_p]
+    lappend out [device BPP2 sp en vdd vdd $buffer_p]
+
     lappend out "* SR LATCH"
-    lappend out "* q = nand(outn, qb, vdd), qb = nand(outp, q, en): symmetric loads on outn and outp, qb high while en is low"
-    lappend out [device SQN1 q outn sq1 vss $logic_n]
-    lappend out [device SQN2 sq1 qb sq2 vss $logic_n]
-    lappend out [device SQN3 sq2 vdd vss vss $logic_n]
-    lappend out [device SQP1 q outn vdd vdd $logic_p]
-    lappend out [device SQP2 q qb vdd vdd $logic_p]
-    lappend out [device SQP3 q vdd vdd vdd $logic_p]
-    lappend out [device SBN1 qb outp sb1 vss $logic_n]
-    lappend out [device SBN2 sb1 q sb2 vss $logic_n]
-    lappend out [device SBN3 sb2 en vss vss $logic_n]
-    lappend out [device SBP1 qb outp vdd vdd $logic_p]
-    lappend out [device SBP2 qb q vdd vdd $logic_p]
-    lappend out [device SBP3 qb en vdd vdd $logic_p]
+    lappend out "* q = nor(sp, qb), qb = nor(sn, q)"
+    lappend out [device SQN1 q sp vss vss $sr_n]
+    lappend out [device SQN2 q qb vss vss $sr_n]
+    lappend out [device SQP1 q sp sq vdd $sr_p]
+    lappend out [device SQP2 sq qb vdd vdd $sr_p]
+    lappend out [device SBN1 qb sn vss vss $sr_n]
+    lappend out [device SBN2 qb q vss vss $sr_n]
+    lappend out [device SBP1 qb sn sb vdd $sr_p]
+    lappend out [device SBP2 sb q vdd vdd $sr_p]
     lappend out ".ends comparator"
     return "[join $out \n]\n"
 }

@@ -27,35 +27,35 @@ Rows from the vss rail at the bottom to the vdd rail at the top:
 
 | row | devices | gates face |
 |---|---|---|
-| logic n | SQN3 SQN2 SQN1, GN2 GN1 GN3, SBN1 SBN2 SBN3 | up |
 | tail | TAIL | down |
-| input pair | INP and INN in ABBA order | up |
-| latch n | LNP, mirrored LNN | down |
-| upper p | RFP ROP LPP, mirrored RON RFN LPN | up |
-| logic p | SQP3 SQP2 SQP1, GP1 GP2 GP3, SBP1 SBP2 SBP3 | down |
+| input pair | DL, INP and INN in ABBA order, DR | up |
+| latch n | BNN2 BNN1 SBN2 SBN1 LNP, mirrored LNN BPN1 BPN2 SQN1 SQN2, then GN2 GN1 GN3 | down |
+| upper p | BNP2 BNP1 SBP2 SBP1 RFP ROP LPP, mirrored LPN RON RFN BPP1 BPP2 SQP1 SQP2, then GP1 GP2 GP3 | up |
 
 - The input pair is common-centroid in one row: each side is split into two units of nf/2 fingers and placed A B B A, so the tail node is shared across the row. An odd nf falls back to single-finger units in ABBA sequence, whose centroids differ by a fraction of a pitch.
-- The latch and reset devices are mirrored about the cell's axis, and so are the SR latch halves in the logic rows, with the clock gate in the middle.
+- A dummy finger (DL, DR) of the pair's w and l sits one item gap beyond each end of the pair, which is the spacing between the pair's own fingers. Its gate pad is tied to both strips by a met1 plate, and the strips run straight down to the tap under the pair, so it needs no track. LVS drops it as a shorted device, and the schematic has no dummies.
+- The output buffers and the SR latch sit beside the latch rows. The buffer on outn and the SR half that drives qb are on the left, their mirror images on the right, so outn and outp carry the same gates at mirrored places. The clock gate is at the right end of both rows, outside the mirrored core, and the two rows are centred on the core rather than on their own width.
 - Under the pair, the drains fn and fp each run between two tail tracks of equal length, and their strips reach the same depth, so both see the same coupling.
-- The columns are mirrored about clkg, in the order tail q outn fn vdd inp clk clkg clkb inn en fp outp qb vss. fn and fp have quiet neighbours (vdd and en), and outn and outp have q and qb.
-- Substrate taps run under the vss rail, under the pair and at the bottom edge of the n-well, all tied to vss. The n-well spans the two p rows with its tap under the vdd rail, inset 0.2 um from the cell sides.
+- In the gate channels of the two logic rows, outn and outp take the two middle tracks with q and qb outside them. q is beside outn in the lower channel and beside outp in the upper one, and qb the other way round.
+- The columns are mirrored about clkg, in the order tail vdd sn qb fn outn inp clkg inn outp fp q sp en clk clkb vss, with gaps that bring each column over its pins. Only clk and clkb have no column at the mirrored place.
+- Substrate taps run under the vss rail, under the pair and at the bottom edge of the n-well, all tied to vss. The vss strips of the tail and of the n logic go straight up to the tap above them. The n-well spans the upper p row with its tap under the vdd rail, inset 0.2 um from the cell sides.
 - The vdd and vss rails are met1, 0.48 um wide, run the full cell width and abut in a row of cells. Implants and the n-well reach up to 0.15 um beyond the rails, which neighbours share.
 
 ## Size
 
 | sizes | cell (rails) | GDS extent |
 |---|---|---|
-| current design/sizes.tcl (pair w 8 l 0.25 nf 4) | 9.60 x 36.73 um | 364.15 um2 |
-| first committed sizes (pair w 2 l 0.5 nf 4) | 9.60 x 27.54 um | |
+| current design/sizes.tcl (pair w 4 l 0.25 nf 8) | 21.49 x 28.17 um | 617.52 um2 |
+| previous layout, before the buffers (pair w 8 l 0.25 nf 4, logic in rows of its own) | 9.60 x 36.73 um | 364.15 um2 |
 
-With the current sizes the input pair row alone is 8.6 um high, so the cell is taller than the 30 um aimed for. The width stays below the height, as wanted for seven comparators side by side in the quantizer.
+The pair with 4 um fingers is 4.6 um high, and moving the logic beside the latch rows removed two rows with their channels. The upper p row, with the clock gate at its right end, sets the width, and the pair row of 16 single-finger devices and two dummies is only slightly narrower. The cell is wider than before but stays below its height.
 
 ## Ports
 
 | port | layer | place |
 |---|---|---|
 | inp, inn | met3 | short columns just above the pair |
-| clk, en, q, qb | met3 | columns over most of the cell height |
+| clk, en, q, qb | met3 | columns over the two logic rows, from 11.5 to 27.5 um |
 | vdd | met1 | top rail |
 | vss | met1 | bottom rail |
 
@@ -67,16 +67,27 @@ Run from the repository root with the current design/sizes.tcl and cells/compara
 
 | check | result |
 |---|---|
-| drc | pass comparator: no violation (kit KLayout deck and Magic full rules) |
-| lvs | pass comparator: 35 devices and 8 ports match |
-| pex | pass comparator: 117.3 fF and 0 resistors of wiring |
+| drc | pass comparator: no violation |
+| lvs | pass comparator: 47 devices and 8 ports match |
+| pex | pass comparator: 138 fF and 0 resistors of wiring |
 
-An earlier revision of the scripts passed the same run on the first committed sizes (42 devices and 8 ports matched, 93.69 fF). The final scripts were also built on the first committed sizes and on two more size sets, one with an odd pair finger count and pair fingers under 0.26 um, one with three-finger pair units and two-finger logic. Each was checked with the kit's KLayout deck and Magic's full rules, run as signoff runs them, and with `signoff extract`: no violation, and the layout matched the schematic every time. These three were not put through a full signoff run.
+The schematic has 47 devices because every pair finger is its own device (16 for the pair). The two dummies are extracted and then dropped by LVS.
 
-In the extraction of the current layout (`signoff extract signoff/modulator.toml comparator`) fn carries 15.86 fF and fp 16.17 fF in total, and outn 15.22 fF against 15.81 fF for outp. The outn and outp difference comes from the logic rows, where en and the clock nets pass closer to outp.
+In the extraction of the same layout (`signoff extract signoff/modulator.toml comparator`) the nets carry in total:
+
+| nets | capacitance (fF) |
+|---|---|
+| fn, fp | 18.29, 18.58 |
+| outn, outp | 14.17, 14.54 |
+| q, qb | 10.63, 10.45 |
+| sn, sp | 7.87, 8.01 |
+| inp, inn | 5.10, 4.34 |
+
+The inp and inn difference comes from the pair's outer fingers, which are both inp (A units) and so are the ones next to the vss dummies, and from the inp track lying nearer the pair than the inn track. Track orders for the logic channels were compared on this extraction: with the router's own left-edge order, outn and outp differed by 1.04 fF (11.04 against 12.08 fF) at a lower total, and the order above was kept for the smaller difference.
 
 ## Open points
 
-- No dummy fingers are drawn at the ends of the pair, so the outer A units see a different edge than the inner B units. Dummies would need a vss connection above the pair, where the inp and inn columns now sit.
-- The height exceeds 30 um with the wide pair. Moving the SR latch and clock gate beside the latch rows, or folding the 8 um pair fingers, would bring it down.
+- The pair was split into 4 um fingers to bring the height down. The offset and the mismatch have not been simulated with the new finger width.
+- The cell is 21.5 um wide, more than twice the previous width, because the pair row holds 18 single-finger devices and the logic now shares the latch rows. Multi-finger pair units would be narrower, but the kit generator alternates gate contacts on fingers shorter than 0.26 um.
+- The clock gate sits at one end of the logic rows, so the clock nets do not couple alike to the two halves. This may account for part of the remaining outn and outp difference (0.37 fF), which was not broken down further.
 - Antenna rules are not run by signoff for this cell.
