@@ -4,7 +4,7 @@ Comparator input offset from a slow differential ramp, up then down
 * positive offset means that q goes high only above vth, so a source of +V in
 * series with the comparator's inp moves the offset by -V.
 
-.param vth=0 vcm=0.9 span=40m step=0.5m
+.param vth=0 vcm=0.9 span=25m step=0.5m
 .param period={1/64meg} edge=100p
 .param start={period/2} turn={start + 2*span/step*period} finish={start + 4*span/step*period}
 .param stop={finish + 0.75*period}

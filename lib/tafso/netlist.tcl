@@ -2,13 +2,18 @@ namespace eval ::tafso::netlist {}
 
 # One line per finger: the kit draws a mismatch value per instance, and the
 # extracted layout has one device per finger, so the schematic simulates alike.
+# Junction areas and perimeters are those of a lone finger with its own contacted
+# diffusion (0.29 um each side), as Magic extracts them.
 proc ::tafso::netlist::device {name drain gate source body device} {
     set lines {}
     set model sky130_fd_pr__[dict get $device model]
     set w [dict get $device w]
     set l [dict get $device l]
+    set area [format %.4g [expr {0.29 * $w}]]
+    set perimeter [format %.4g [expr {2 * ($w + 0.29)}]]
+    set junctions "ad=$area as=$area pd=$perimeter ps=$perimeter"
     for {set finger 0} {$finger < [dict get $device nf]} {incr finger} {
-        lappend lines "X${name}_$finger $drain $gate $source $body $model w=$w l=$l"
+        lappend lines "X${name}_$finger $drain $gate $source $body $model w=$w l=$l $junctions"
     }
     return [join $lines \n]
 }
