@@ -10,6 +10,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 export OMP_NUM_THREADS := 1
 
 .PHONY: all cells layout signoff test check pending budget clean
+.DELETE_ON_ERROR:
 
 all: cells layout
 
@@ -24,8 +25,11 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.tcl layout/draw.tcl design/sizes.tcl
 	@mkdir -p build/gds build/mag
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl
-	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+	@echo "magic layout/$*.tcl (output in build/gds/$*.magic.txt)"
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/gds/$*.magic.txt 2>&1 \
+		|| { tail -n 40 build/gds/$*.magic.txt; echo "layout/$*.tcl failed"; exit 1; }
+	@test -s $@ || { tail -n 40 build/gds/$*.magic.txt; echo "layout/$*.tcl wrote no $@"; exit 1; }
+	@grep -E '^$*: .* um x .* um' build/gds/$*.magic.txt || true
 
 # SIGN-OFF
 signoff: cells layout

@@ -94,21 +94,27 @@ if {[catch {
     # same coupling. The taps under the pair and at the well edge keep every
     # n-diffusion within the 15 um latch-up distance of a substrate tap. In the two
     # gate channels of the logic, q and qb trade places so that each passes as
-    # near outn as outp over the whole cell.
+    # near outn as outp over the whole cell. The clkg track to the reset gates runs
+    # from the cell's axis to the clock gate, so it lies between outn and outp,
+    # which then overlap it over the same length at the same spacing.
     set rows [list \
         [dict create gate_side bottom items [draw::group_items TAIL $tail clkg tail vss]] \
         [dict create gate_side top items $pair_items tap_below {ptap vss} order_bottom {tail fn tail fp tail}] \
         [dict create gate_side bottom items [concat $latch_n_left $latch_n_right] axis [llength $latch_n_left] \
             order_bottom {q outn outp qb}] \
         [dict create gate_side top items [concat $upper_left $upper_right] axis [llength $upper_left] \
-            well nwell tap_below {ptap vss} order_top {qb outn outp q}]]
+            well nwell tap_below {ptap vss} order_top {qb outn clkg outp q}]]
 
-    # Columns left to right, mirrored about clkg so that the halves of the latch,
-    # the buffers and the SR latch see like neighbours. The empty slots bring each
-    # column over its pins, which keeps the segments short.
-    set columns {tail {} {} {} {} {} {} vdd {} {} sn {} qb fn outn inp clkg inn outp fp q {} sp {} {} en {} {} clk {} clkb {} vss}
+    # Columns left to right, mirrored about the axis so that the halves of the
+    # latch, the buffers and the SR latch see like neighbours. The empty slots
+    # bring each column over its pins, which keeps the segments short. The clkg
+    # column stands over the clock gate at the right end and reaches the tail gate
+    # under the tail row. With the column on the axis, clkg ran from the axis to
+    # the clock gate in the channel over the latch and passed only the outp and fp
+    # half, which gave 2.3 mV of offset.
+    set columns {tail {} {} {} {} {} {} vdd {} {} sn {} qb fn outn inp {} inn outp fp q {} sp {} {} en {} {} clk {} clkb clkg vss}
     set ports {inp inn clk en q qb vdd vss}
-    set mirror {fn fp fp fn outn outp outp outn inp inn inn inp q qb qb q sn sp sp sn bn bp bp bn sb sq sq sb}
+    set mirror {fn fp fp fn outn outp outp outn inp inn inn inp q qb qb q sn sp sp sn bn bp bp bn sb sq sq sb clkg clkg}
 
     lassign [draw::build comparator $rows $columns vss vdd $ports $mirror] width height
     puts "comparator: [draw::microns $width] um x [draw::microns $height] um"

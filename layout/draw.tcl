@@ -406,7 +406,8 @@ proc draw::assign_tracks {pins columns mirror {order {}}} {
             lset span 0 -$half
             lset span 1 $half
         }
-        if {[dict exists $mirror $net] && [dict exists $reach [dict get $mirror $net]]} {
+        if {[dict exists $mirror $net] && [dict get $mirror $net] ne $net
+                && [dict exists $reach [dict get $mirror $net]]} {
             set half [expr {max([dict get $reach $net], [dict get $reach [dict get $mirror $net]])}]
             lset span 0 -$half
             lset span 1 $half
@@ -476,13 +477,18 @@ proc draw::assign_tracks {pins columns mirror {order {}}} {
 # Pins of one side of a row as the channel router takes them: {net {x ...}}.
 # A gate pin is one x per rail, the pad nearest the net's column (or the cell's
 # axis); a strip pin is its own x. Strips on the net of the rail or tap they
-# face are left out.
-proc draw::side_pins {row side columns direct} {
+# face are left out. A net that is its own mirror image takes the pad nearest
+# the axis even when its column is off centre, so that the rails of the two
+# halves rise at mirrored places.
+proc draw::side_pins {row side columns direct mirror} {
     set result {}
     if {$side eq [dict get $row gate_side]} {
         foreach pin [dict get $row gate_pins] {
             lassign $pin net xs end
             set target [expr {[dict exists $columns $net] ? [dict get $columns $net] : 0}]
+            if {[dict exists $mirror $net] && [dict get $mirror $net] eq $net} {
+                set target 0
+            }
             lappend result [list $net [list [choose_pin $xs $target]] $end gate]
         }
     } else {
@@ -559,7 +565,7 @@ proc draw::build {cell rows columns rail_bottom rail_top ports mirror} {
             if {$side eq "top" && $index < $last && [dict exists [lindex $laid $index+1] tap_below]} {
                 set direct [lindex [dict get [lindex $laid $index+1] tap_below] 1]
             }
-            set pins [side_pins $row $side $column_x $direct]
+            set pins [side_pins $row $side $column_x $direct $mirror]
             foreach pin $pins {dict set places [lindex $pin 0] "$index $side" 1}
             if {$direct ne ""} {
                 foreach pin [dict get $row strip_pins] {
@@ -571,7 +577,7 @@ proc draw::build {cell rows columns rail_bottom rail_top ports mirror} {
             set order [expr {[dict exists $row order_$side] ? [dict get $row order_$side] : {}}]
             lassign [assign_tracks [lmap pin $pins {lrange $pin 0 1}] $column_x $mirror $order] tracks segments
             if {[info exists ::env(DRAW_TRACE)]} {
-                puts "row $index $side tracks: [lmap segment $segments {list [lindex $segment 0] [lindex $segment 3]}]"
+                puts "row $index $side tracks: [lmap segment $segments {list [lindex $segment 0] [lindex $segment 3] [microns [lindex $segment 1]] [microns [lindex $segment 2]]}]"
             }
             dict set row $side [dict create pins $pins tracks $tracks segments $segments direct $direct]
         }
