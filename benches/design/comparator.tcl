@@ -5,6 +5,7 @@ set decks {
     offset comparator_offset_mc.sp
     sensitivity comparator_offset_mc.sp
     timing comparator_timing.sp
+    stages comparator_stages.sp
     sleep comparator_sleep.sp
     cin comparator_cin.sp
 }

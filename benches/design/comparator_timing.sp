@@ -4,7 +4,7 @@
 .temp 27
 
 .param vdd=1.8 vcm=0.9 period=15.625n
-.param first=2n small=3m large=10m
+.param first=2n small=1m large=10m
 .csparam period={period} first={first} supply={vdd}
 
 * SUPPLY AND CLOCK

@@ -4,13 +4,13 @@ The row comparator_offset holds the sigma of the comparator's input-referred off
 
 ## Testbench
 
-The comparator is clocked at 64 MHz with en held high and decides on every rising clock edge. Its inputs are driven by two controlled sources around a common mode, so that inp = vcm + vd/2 and inn = vcm - vd/2. The differential input vd starts at vth - span on the first rising edge, moves by one step per clock period up to vth + span and then back down to where it started. That gives 161 decisions on the way up and 160 on the way down, and a transient of 5.02 us. q and qb each carry 2 fF.
+The comparator is clocked at 64 MHz with en held high and decides on every rising clock edge. Its inputs are driven by two controlled sources around a common mode, so that inp = vcm + vd/2 and inn = vcm - vd/2. The differential input vd starts at vth - span on the first rising edge, moves by one step per clock period up to vth + span and then back down to where it started. That gives 101 decisions on the way up and 100 on the way down, and a transient of 3.16 us. q and qb each carry 2 fF.
 
 | parameter | value | use |
 |---|---|---|
 | vth | 0 V | threshold of the comparator, and centre of the ramp |
 | vcm | 0.9 V | input common mode |
-| span | 40 mV | the ramp runs from vth - span to vth + span |
+| span | 25 mV | the ramp runs from vth - span to vth + span |
 | step | 0.5 mV | change of vd per clock period |
 | period | 15.625 ns | clock period |
 
@@ -47,7 +47,7 @@ The post script prints no figure and exits with status 1 when:
 
 ## Timestep
 
-The latch regenerates in a small fraction of the clock phase. With ngspice's default trtol the steps grow so long at that moment that outn and outp can sit at the metastable point for a whole clock phase, and decisions near a trip go either way. The bench sets trtol=1. We compared it with a run limited to tmax=10p, both on the schematic at tt, sample 1 (`.option seed=1`, section tt_mm), with the full ramp:
+The latch regenerates in a small fraction of the clock phase. With ngspice's default trtol the steps grow so long at that moment that outn and outp can sit at the metastable point for a whole clock phase, and decisions near a trip go either way. The bench sets trtol=1. We compared it with a run limited to tmax=10p, both on the schematic of the comparator before the output buffers were added (pair of 4 x 8.0/0.25 um, NAND3 SR latch on the latch nodes) at tt, sample 1 (`.option seed=1`, section tt_mm), with a ramp of 40 mV span:
 
 | setting | rising trip | falling trip | CPU time |
 |---|---|---|---|
@@ -57,24 +57,26 @@ The latch regenerates in a small fraction of the clock phase. With ngspice's def
 
 With the sizes before the current ones (pair of 4 x 2.0/0.5 um), the default trtol gave decisions that changed from one period to the next over several millivolts, while trtol=1 stayed within one step of tmax=10p. A run with tmax=5p stopped with "Timestep too small" at 23.4 ns, so a tighter limit than 10p is not a usable reference.
 
+On the current extracted comparator the three settings agree. Sample 1 at tt of the sign-off of commit a79dfab, run again with each setting, gave offset_mv = 0.25 and hysteresis_mv = 0 every time, in 11.5 s of CPU with the default trtol, 19.9 s with trtol=1 and 209 s with trtol=1 and tmax=10p. One sample does not show that the hazard is gone with the output buffers, so the bench keeps trtol=1.
+
 ## Cost
 
-One run takes 9 to 16 s of CPU time on one thread, nearly all of it in the transient. We timed sample 1 of each corner by running the deck that `signoff sim` wrote again with ngspice 45: 9.1 s at tt, 15.5 s at ss and 13.7 s at ff. The 90 runs of a full sign-off take about 19 CPU minutes. A span of 25 mV would save over a third of that, but leaves less room for a sample with a large offset, and a trip outside the ramp fails the run.
+One run of the extracted comparator takes about 17 s of CPU time on one thread, nearly all of it in the transient. We timed sample 1 of each corner by running again the deck that the sign-off of commit a79dfab wrote (`ngspice -b run.sp` in its run folder): 17.0 s at tt, 17.1 s at ss and 18.5 s at ff. The 90 runs of a full sign-off take about 26 CPU minutes, which that sign-off spread over 8 cores in 206 s. The span was cut from 40 to 25 mV to save a third of that. The largest offset seen in those 90 samples is 4.75 mV, and the sigma is near 2 mV, so a trip outside the ramp (which fails the run) would take a sample beyond 10 sigma.
 
 ## Second simulation
 
 tests/offset_shift.test checks the sign and the scale of the measurement. It copies the deck into build/offset_shift, adds the tt models from sky130.lib.spice, the schematic cells/comparator.spice, vdd = 1.8 V and 27 C, and runs it twice with no mismatch: once as it is, and once with a +20 mV source between the bench's inp and the comparator's inp. offset_mv must move by -20 mV within 2 mV.
 
-With the current sizes (pair of 4 x 8.0/0.25 um), `tclsh tests/all.tcl` gave offset_mv = 0.0000 without the source and -20.0000 with it, so it moved by -20.0 mV. hysteresis_mv was 1.5000 in both runs.
+With the current sizes, `tclsh tests/all.tcl` gave offset_mv = 0.0000 without the source and -20.0000 with it, so it moved by -20.0 mV.
 
-## Results on the schematic
+## Results
 
-`signoff sim signoff/modulator.toml comparator_offset --corner C --schematic --samples 3 -j 2`, with the current sizes:
+The sign-off of commit a79dfab (`signoff run signoff/modulator.toml` in a clean clone, through .ci/run) ran the bench on the extracted comparator with 30 seeds at each corner.
 
-| corner | offset_mv, samples 1 2 3 | sigma | hysteresis_mv |
-|---|---|---|---|
-| tt | 1.50, -0.50, -3.75 | 2.65 mV | 1.0 to 1.5 |
-| ss | 1.75, -0.75, -3.75 | 2.75 mV | 1.0 |
-| ff | 1.25, -0.25, -3.75 | 2.57 mV | 1.0 |
+| corner | offset sigma | offset mean | offset range | hysteresis_mv |
+|---|---|---|---|---|
+| tt | 1.99 mV | -0.69 mV | -4.50 to 2.75 mV | 0 or -0.5 |
+| ss | 2.11 mV | -0.63 mV | -4.75 to 3.25 mV | 0 or -0.5 |
+| ff | 1.88 mV | -0.73 mV | -4.25 to 2.50 mV | 0 or -0.5 |
 
-Three samples only show that the bench works at each corner. The row itself needs 30 samples on the extracted layout.
+The row passed at 2.115 mV, its worst corner. A hysteresis of -0.5 mV is one ramp step, and a run with 0.1 mV steps on the nominal extracted cell read 0 (doc/layout.md, Offset).

@@ -111,7 +111,7 @@ The offset came almost entirely from clkg. In the earlier layout, setting every 
 
 ## Open points
 
-- The pair was split into 4 um fingers to bring the height down. The mismatch offset has not been simulated on this layout, only the nominal one.
+- The pair was split into 4 um fingers to bring the height down. The mismatch offset of this layout is in doc/comparator.md (sigma 1.9 to 2.1 mV over 30 seeds at each corner).
 - The cell is 21.5 um wide, more than twice the previous width, because the pair row holds 18 single-finger devices and the logic now shares the latch rows. Multi-finger pair units would be narrower, but the kit generator alternates gate contacts on fingers shorter than 0.26 um.
 - clkg still couples 0.03 fF more to fp than to fn. The source was not found, and by the sensitivity above it is worth about 0.1 mV.
 - fn couples 0.12 fF more to qb than fp to q, and q and qb differ by 0.33 fF in total, mostly to vss and clkg. These were not traced further, since the offset is within 0.1 mV at every corner.
