@@ -51,8 +51,9 @@ check:
 	@date +"== check, ended %T"
 
 # CI BUDGET STAND-IN
-budget: layout
-	$(TCLSH) benches/budget/run.tcl
+budget: cells layout
+	signoff extract $(CONFIG) comparator
+	$(TCLSH) benches/budget/run.tcl build/extracted/comparator.spice 1088
 
 clean:
 	rm -rf build

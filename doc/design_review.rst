@@ -103,7 +103,9 @@ First review
      - About 18,000 full-stage periods at about 14 CPU-minutes per 1088 periods is about 4 CPU-hours.
      - Count periods, measure CPU per period on a stand-in, MSA as a three-step bisection, runs in
        parallel, print nproc and stage times.
-     - doc/ci_budget.md (stand-in of seven extracted comparators). CI prints nproc and stage times.
+     - doc/ci_budget.md: seven extracted comparators took 0.78 s of CPU per period (343 transistors),
+       which puts the 18,240 periods of a full-stage CI at 6.6 to 9.2 CPU-hours, over the 60 minutes
+       on 8 cores. Still open. CI prints nproc and stage times.
 
 Second review
 -------------

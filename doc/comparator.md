@@ -93,6 +93,13 @@ At ss the decision at 1 mV (10 mV) takes 3.43 ns (2.99 ns) with a 0.7 V common m
 
 With en low and the clock running, the supply current is 1.55 nA at ff, 1.95 V and 85 C and 1.05 nA at tt, and q stays below 0.02 % of vdd (`sleep -corner ff -temp 85`, `sleep -corner tt`). The static leakage at ff and 85 C is 0.46 nA with the clock low and 0.50 nA with it high.
 
+## Checks of the figures
+
+- Offset: the kit's mismatch constants and the measured sensitivities predict 2.46 mV, against 1.9 to 2.1 mV over 30 seeds (Sizing).
+- Decision time: two decks agree at ss on the extracted cell with 10 mV input, 1.60 ns from the timing deck (alternating input) and 1.62 ns from the stages deck (fixed input).
+- Input capacitance: after the decision the pair is in strong inversion, and its gate area of 8 um2 per side at 8.3 fF/um2 gives 66 fF before overlap and wiring, against 74.2 fF simulated at tt.
+- Sleep current: no second calculation was made. The power-down row will measure the quantizer in the stage.
+
 ## Runs
 
 Every design run starts from the repository root with PDK_ROOT set, and has the form `tclsh benches/design/comparator.tcl KIND -corner CORNER [options]`. The runs above added `-netlist build/extracted/comparator.spice -out build/design/extracted`. The runner copies the deck of the kind into the output folder, sets the model section, supply, temperature, common mode and seed, runs at most four ngspice jobs at a time on one thread each, and prints one line per run. A run that fails, prints an ngspice error or prints no figure makes the runner exit non-zero.

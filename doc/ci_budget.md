@@ -1,0 +1,47 @@
+# CI budget
+
+CI must end within 60 minutes, and the transient benches of the full stage will take most of that. We count their work in clock periods and measure the CPU time per period on a stand-in, so that every issue that adds a transient bench can see what it costs before the stage exists.
+
+## Stand-in
+
+The stand-in is seven extracted comparators clocked at 64 MHz, each driven by a slow sine (about 20 mV around the threshold at 311 to 397 kHz, so that every comparator toggles), with 5 fF on each q. It runs 1088 clock periods at tt on one ngspice thread, with a time step of Ts/100 (156 ps) as the largest step and ngspice's default tolerances.
+
+    signoff extract signoff/modulator.toml comparator
+    tclsh benches/budget/run.tcl build/extracted/comparator.spice 1088
+
+run.tcl fills in benches/budget/seven_comparators.sp, runs it, checks that every output toggled and that the log holds exactly one analysis, and prints the figures. Its log parser is lib/tafso/budget.tcl, with tests in tests/budget.test.
+
+| figure | value |
+|---|---|
+| netlist | build/extracted/comparator.spice of commit a79dfab, 49 devices (47 and the two pair dummies) |
+| transistors | 343 |
+| periods | 1088 |
+| CPU time of the transient (ngspice's analysis time) | 848.5 s |
+| CPU time per period | 0.780 s |
+| time points per period | 129.2 |
+| CPU time per transistor and time point | 17.6 us |
+
+The second measurement is the process's own user time from `time`, 855.6 s for the same run, which is the analysis time plus about 7 s of reading the models. A first run on the schematic comparators (commit 7d396d6, 294 transistors, 128 periods) gave 0.670 s per period and 121 time points per period, or 18.8 us per transistor and time point, so the rate holds across netlists within 7 %.
+
+## What it means for the stage
+
+The plan counts about 18,240 full-stage periods per CI: sndr at three corners (3 x 1088), its two faults (6 x 1088), wake and its fault (6 x 1024) and msa (3 x 768). At 17.6 us per transistor and time point and 129 time points per period, a period costs 2.27 ms per transistor.
+
+| stage size | CPU per period | one sndr run (1088 periods) | all 18,240 periods | on 8 cores | on 2 cores |
+|---|---|---|---|---|---|
+| 570 transistors (the plan's count) | 1.30 s | 24 min | 6.6 h | 49 min | 3.3 h |
+| 800 transistors | 1.82 s | 33 min | 9.2 h | 69 min | 4.6 h |
+
+The figures for the cores assume that the runs share the cores perfectly. The plan's 570 transistors is already optimistic: the seven comparators alone have 329 devices in the schematic and 343 with their dummies, so the stage will land nearer the second row once the OTA, the Gm units, the DAC, the latches and the bias are drawn. A single sndr run is one serial transient of 24 to 33 minutes, so no number of cores brings it under that.
+
+The comparator_offset bench also adds CPU time to every CI. Its 90 runs of about 17.5 s each take 26 CPU minutes (doc/comparator_offset.md, Cost). It uses trtol=1 to keep the latch decisions right, which costs 1.7 times the default. The stand-in uses the default trtol, so a full stage with trtol=1 would cost more than the table shows.
+
+The whole stage therefore does not fit 60 minutes on 8 cores, and it is far from fitting on 2. The levers, in the order we expect them to pay:
+
+- Fewer time points per period. The stand-in takes 129, against the 100 of the plan, because the regeneration edges force extra steps.
+- Fewer devices in each comparator. The pair is simulated finger by finger (16 devices and 2 dummies), and the logic has 22 devices, so a comparator with fewer, wider fingers and a leaner SR latch would cut the quantizer's share, which is more than half of the planned count.
+- Shorter records where the statistic allows it, and the msa bisection kept at three steps.
+
+## Current CI
+
+Today the only transient in CI is the comparator_offset row. The clean-clone run of commit a79dfab (`bash .ci/run` with an empty HOME, 8 cores) took 234 s in all: 7 s of installing, 17 s of tests and 210 s of sign-off, of which 206 s were the 90 offset runs.
