@@ -969,9 +969,11 @@ proc draw::build {cell rows columns rail_bottom rail_top ports mirror {passives 
     tap ptap -$half_width $half_width $rail_low_y $rail_half
     tap ntap [expr {-$half_width + $well_inset}] [expr {$half_width - $well_inset}] $rail_high_y $rail_half
     rect metal1 -$half_width [expr {$rail_high_y - $rail_half}] $half_width [expr {$rail_high_y + $rail_half}]
+    # An n-tap between rows lies in the n-well, so it ends inside it like the vdd tap.
     foreach tap $taps {
         lassign $tap tap_kind tap_net tap_y
-        tap $tap_kind -$half_width $half_width $tap_y $tap_half
+        set inset [expr {$tap_kind eq "ntap" ? $well_inset : 0}]
+        tap $tap_kind [expr {-$half_width + $inset}] [expr {$half_width - $inset}] $tap_y $tap_half
     }
     # The n-well starts halfway between its first row and whatever lies below.
     set well_low ""

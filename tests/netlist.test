@@ -15,6 +15,17 @@ test netlist-committed-ota {cells/ota.spice is what the writer gives for design/
     expr {$committed eq [::tafso::netlist::write ota]}
 } -result 1
 
+test netlist-committed-gm-unit {cells/gm_unit.spice is what the writer gives for design/sizes.tcl} -body {
+    set handle [open [file join $test_root cells gm_unit.spice] r]
+    set committed [read $handle]
+    close $handle
+    expr {$committed eq [::tafso::netlist::write gm_unit]}
+} -result 1
+
+test netlist-gm-unit-ports {the unit's ports are in the order the layout labels them} -body {
+    regexp -line -inline {^\.subckt gm_unit .*$} [::tafso::netlist::write gm_unit]
+} -result {{.subckt gm_unit inp inn outp outn ib it vdd vss}}
+
 test netlist-resistor {a res_high_po line takes the length only, and another model fails} -body {
     list [::tafso::netlist::resistor RT vdd vcp vss {model res_high_po_0p35 w 0.35 l 40 nf 1}] \
         [catch {::tafso::netlist::resistor RT vdd vcp vss {model nfet_01v8 w 1 l 1 nf 1}} message] $message

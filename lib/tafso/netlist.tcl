@@ -178,6 +178,63 @@ proc ::tafso::netlist::ota {sizes} {
     return "[join $out \n]\n"
 }
 
+proc ::tafso::netlist::gm_unit {sizes} {
+    set groups {bias_n shift_sink shift bypass core replica sink_ref sink casc_n p_ref p_load p_fix casc_p
+        casc_bias_p casc_bias_n}
+    foreach group $groups {
+        set $group [::tafso::sizes::device $sizes gm_unit $group]
+    }
+
+    set out [list [header gm_unit] ".subckt gm_unit inp inn outp outn ib it vdd vss"]
+
+    lappend out "* BIAS INPUTS"
+    lappend out "* ib biases the loads and cascodes, it sets the level shift and so the transconductance."
+    lappend out [device MB ib ib vss vss $bias_n]
+    lappend out [device MT it it vss vss $bias_n]
+    lappend out [device MR pr ib vss vss $bias_n]
+    lappend out [device MQ vbp ib vss vss $bias_n]
+    lappend out [device MP pr pr vdd vdd $p_ref]
+    lappend out [device PV vbn pr vdd vdd $p_ref]
+    lappend out [device BP vbp vbp vdd vdd $casc_bias_p]
+    lappend out [device BN vbn vbn vss vss $casc_bias_n]
+
+    lappend out "* LEVEL SHIFT"
+    lappend out "* The capacitors bypass the resistors so that the shift adds no pole at the core gates."
+    lappend out [resistor RSP inp gp vss $shift]
+    lappend out [resistor RSN inn gn vss $shift]
+    lappend out [capacitor CFP gp inp $bypass]
+    lappend out [capacitor CFN gn inn $bypass]
+    lappend out [device SSP gp it vss vss $shift_sink]
+    lappend out [device SSN gn it vss vss $shift_sink]
+
+    lappend out "* PSEUDO-DIFFERENTIAL CORE"
+    lappend out "* The quadratic terms of the two square-law currents cancel in their difference,"
+    lappend out "* as long as the common mode of the gates holds still."
+    lappend out [device CP fn gp vdd vdd $core]
+    lappend out [device CN fp gn vdd vdd $core]
+
+    lappend out "* COMMON-MODE CANCELLATION"
+    lappend out "* The quarter-size replica copies the common-mode current of the core, including"
+    lappend out "* its part in the square of the input, into the sinks, so the outputs carry only"
+    lappend out "* the difference."
+    lappend out [device RP md gp vdd vdd $replica]
+    lappend out [device RN md gn vdd vdd $replica]
+    lappend out [device PF md pr vdd vdd $p_fix]
+    lappend out [device ND md md vss vss $sink_ref]
+    lappend out [device SFP fp md vss vss $sink]
+    lappend out [device SFN fn md vss vss $sink]
+
+    lappend out "* FOLDED CASCODE OUTPUT"
+    lappend out [device KP outp vbn fp vss $casc_n]
+    lappend out [device KN outn vbn fn vss $casc_n]
+    lappend out [device LP lp pr vdd vdd $p_load]
+    lappend out [device LN ln pr vdd vdd $p_load]
+    lappend out [device QP outp vbp lp vdd $casc_p]
+    lappend out [device QN outn vbp ln vdd $casc_p]
+    lappend out ".ends gm_unit"
+    return "[join $out \n]\n"
+}
+
 proc ::tafso::netlist::write {cell {sizes_path ""}} {
     set sizes [::tafso::sizes::load $sizes_path]
     if {[info commands ::tafso::netlist::$cell] eq "" || $cell in {device resistor capacitor header write}} {

@@ -6,6 +6,6 @@ namespace eval ::tafso {
 }
 
 # MODULES
-foreach module {sizes netlist wrdata trip budget loop} {
+foreach module {sizes netlist wrdata trip budget loop gmid predict modelbench} {
     source [file join [file dirname [info script]] $module.tcl]
 }

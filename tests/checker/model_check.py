@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+import math
+import sys
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+RELATIVE = 0.005
+
+# GBW by hand: C1 with the Gm-unit inputs and wiring, the 16 x 16 um MIM at
+# 2.0 fF/um2 and 0.15 fF/um of perimeter, and 0.34 pF of the OTA's own
+LOAD = 2.5e-12 + (2.0e-15 * 16 * 16 + 0.15e-15 * 64) + 0.34e-12
+
+
+def read(path):
+    header = None
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("#") or not line.strip():
+                continue
+            if header is None:
+                header = line.split()
+                continue
+            rows.append([float(field) for field in line.split()])
+    if header[:4] != ["l", "vds", "vsb", "vgs"]:
+        raise ValueError(f"{path}: unexpected header {header}")
+    return header, np.array(rows)
+
+
+def gm(path, length, vds, vgs, width):
+    header, data = read(path)
+    data = data[np.isclose(data[:, 0], length) & np.isclose(data[:, 2], 0.0)]
+    if not len(data):
+        raise ValueError(f"{path}: no rows at l {length} and vsb 0")
+    grids = [np.unique(data[:, 1]), np.unique(data[:, 3])]
+    shape = [len(grid) for grid in grids]
+    values = {}
+    for name in ("id_w", "gm_id"):
+        column = data[:, header.index(name)]
+        table = np.full(shape, np.nan)
+        for row, value in zip(data, column):
+            table[np.searchsorted(grids[0], row[1]), np.searchsorted(grids[1], row[3])] = value
+        values[name] = RegularGridInterpolator(grids, table)([[vds, vgs]])[0]
+    return values["gm_id"] * values["id_w"] * width
+
+
+def main():
+    path, length, vds, vgs, width, unit_gm, ota_gm, capacitance, gbw = sys.argv[1:]
+    expected_gm = gm(path, float(length), float(vds), float(vgs), float(width))
+    expected_gbw = float(ota_gm) / (2 * math.pi * LOAD)
+    checks = [
+        ("unit gm", float(unit_gm), expected_gm),
+        ("OTA capacitance", float(capacitance), LOAD),
+        ("OTA GBW", float(gbw), expected_gbw),
+    ]
+    failed = False
+    for name, printed, expected in checks:
+        error = abs(printed / expected - 1)
+        print(f"{name}: tafso {printed:.6g}, numpy {expected:.6g}, relative difference {error:.2e}")
+        failed |= not error < RELATIVE
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,158 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# ERROR FIGURE
+test model-error-past-limit {a prediction 15.01 % over the measurement reads just past 15} -body {
+    format %.4f [::tafso::modelbench::error_pct 115.01 100]
+} -result 15.0100
+
+test model-error-above {a prediction above the measurement} -body {
+    format %.4f [::tafso::modelbench::error_pct 54 50]
+} -result 8.0000
+
+test model-error-below {a prediction below the measurement, against the measurement} -body {
+    format %.4f [::tafso::modelbench::error_pct 46 50]
+} -result 8.0000
+
+test model-error-order {swapped values give a different error, so the measurement is the reference} -body {
+    list [format %.4f [::tafso::modelbench::error_pct 40 50]] [format %.4f [::tafso::modelbench::error_pct 50 40]]
+} -result {20.0000 25.0000}
+
+test model-error-zero {a zero measurement fails} -body {
+    list [catch {::tafso::modelbench::error_pct 50 0} message] $message
+} -result {1 {measured value is not a positive finite number: 0}}
+
+test model-error-negative {a negative prediction fails} -body {
+    catch {::tafso::modelbench::error_pct -50 50}
+} -result 1
+
+test model-error-nan {a measurement of nan fails} -body {
+    catch {::tafso::modelbench::error_pct 50 nan}
+} -result 1
+
+test model-error-text {a measurement that is not a number fails} -body {
+    catch {::tafso::modelbench::error_pct 50 abc}
+} -result 1
+
+# NGSPICE OUTPUT
+test model-figure {a printed value is read} -body {
+    ::tafso::modelbench::figure "Doing analysis\ngm_measured = 5.124784e-05\n" gm_measured
+} -result 5.124784e-05
+
+test model-figure-missing {a value that was never printed fails} -body {
+    list [catch {::tafso::modelbench::figure "gm_other = 1\n" gm_measured} message] $message
+} -result {1 {ngspice printed no gm_measured}}
+
+test model-figure-twice {a value printed twice fails} -body {
+    list [catch {::tafso::modelbench::figure "gm_measured = 1\ngm_measured = 2\n" gm_measured} message] $message
+} -result {1 {ngspice printed gm_measured 2 times}}
+
+test model-figure-garbled {a value that is not a number fails} -body {
+    catch {::tafso::modelbench::figure "gm_measured = 5.1e-05x\n" gm_measured}
+} -result 1
+
+test model-figure-nan {nan fails} -body {
+    catch {::tafso::modelbench::figure "gbw_measured = nan\n" gbw_measured}
+} -result 1
+
+test model-simulate-error {an ngspice run that fails is an error, not a value} -body {
+    set folder [file join [pwd] build tests model_bench_error]
+    file delete -force $folder
+    set deck "broken deck\nx1 a b nosuchcell\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    list [catch {::tafso::modelbench::simulate $folder $deck} message] [string match "ngspice failed*" $message]
+} -result {1 1}
+
+test model-bench-outside-signoff {a bench run without the sign-off's environment fails} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set status [catch {exec [info nameofexecutable] [file join $test_root benches model.tcl] gm} message]
+    array set ::env $saved
+    list $status [string match "*SIGNOFF_CORNER is not set*" $message]
+} -result {1 1}
+
+test model-bench-unknown-kind {a model bench other than gm or gbw fails} -body {
+    list [catch {exec [info nameofexecutable] [file join $test_root benches model.tcl] noise} message] \
+        [string match "*no model bench 'noise'*" $message]
+} -result {1 1}
+
+test model-settle {a fixed point that does not settle fails} -body {
+    list [format %.5f [::tafso::predict::settle converging 1.0 {apply {{x} {expr {0.5 * $x + 0.25}}}}]] \
+        [catch {::tafso::predict::settle swinging 1.0 {apply {{x} {expr {-$x}}}}} message] $message
+} -result {0.50000 1 {swinging did not settle}}
+
+# DECKS
+test model-gm-deck {the Gm deck includes the header and netlist and biases both pins} -body {
+    set deck [::tafso::modelbench::gm_deck /h.spice /n.spice [::tafso::predict::bias]]
+    list [regexp -line {^\.include "/h\.spice"$} $deck] [regexp -line {^\.include "/n\.spice"$} $deck] \
+        [regexp -line {^iib vdd ib 2e-6$} $deck] [regexp -line {^iit vdd it 2e-6$} $deck]
+} -result {1 1 1 1}
+
+test model-gbw-deck {the GBW deck loads each output with the bias file's load} -body {
+    set deck [::tafso::modelbench::gbw_deck /h.spice /n.spice [::tafso::predict::bias]]
+    list [regexp -line {^\.param input_cm=0.9 load=2.5e-12$} $deck] [regexp -line {^ac lin 1 10e6 10e6$} $deck]
+} -result {1 1}
+
+# PREDICTION
+test model-ratio {a mirror ratio is one of widths, and unequal lengths fail} -body {
+    list [::tafso::predict::ratio {model nfet_01v8 w 16 l 2 nf 1} {model nfet_01v8 w 8 l 2 nf 1}] \
+        [catch {::tafso::predict::ratio {model nfet_01v8 w 16 l 1 nf 1} {model nfet_01v8 w 8 l 2 nf 1}} message] $message
+} -result {2.0 1 {mirror devices differ in l: 1 and 2}}
+
+test model-mim {the 16 by 16 um MIM capacitor at tt and at the high and low corners} -body {
+    lmap cap {typ high low} {
+        format %.1f [expr {1e15 * [::tafso::predict::mim {w 16 l 16} [dict create cap $cap]]}]
+    }
+} -result {521.6 588.5 458.8}
+
+test model-unknown-corner {a corner that the tables do not have fails} -body {
+    list [catch {::tafso::predict::gm_unit nocorner} message] [string match "unknown corner nocorner*" $message]
+} -result {1 1}
+
+test model-missing-table {a device width without a table fails with its name} -body {
+    set sizes [::tafso::sizes::load]
+    dict set sizes gm_unit core w 3.3
+    list [catch {::tafso::predict::gm_unit tt $sizes} message] [string match "no gm/ID table for pfet_01v8_lvt w 3.3 at tt*" $message]
+} -result {1 1}
+
+test model-gm-unit-trend {the unit's Gm at fixed bias is lowest at ss and highest at ff} -body {
+    set values [lmap corner {ss tt ff} {dict get [::tafso::predict::gm_unit $corner] gm}]
+    expr {[lindex $values 0] < [lindex $values 1] && [lindex $values 1] < [lindex $values 2]}
+} -result 1
+
+test model-missing-bias {a bias file without the shift current fails} -body {
+    set bias [::tafso::predict::bias]
+    dict unset bias gm_unit it
+    list [catch {::tafso::predict::gm_unit tt "" $bias} message] $message
+} -result {1 {no bias value gm_unit it}}
+
+# COMMAND LINE
+test model-predict-command {tafso predict prints both figures at every corner} -body {
+    set output [exec [info nameofexecutable] [file join $test_root bin tafso] predict]
+    list [regexp -all -line {^(tt|ss|ff) gm_unit gm_uav=[0-9.]+ } $output] [regexp -all -line {^(tt|ss|ff) ota gbw_mhz=[0-9.]+ } $output]
+} -result {3 3}
+
+test model-predict-unknown-corner {tafso predict at a corner the tables lack fails} -body {
+    list [catch {exec [info nameofexecutable] [file join $test_root bin tafso] predict -corner nokit} message] \
+        [string match "*unknown corner nokit*" $message]
+} -result {1 1}
+
+# SECOND CALCULATION
+# numpy interpolates the same table entry on its own and forms gm = (gm/ID) x ID,
+# and GBW = gm / (2 pi C) is formed from the printed parts.
+test model-checker {numpy agrees with tafso predict on the unit Gm and the OTA GBW at tt} -body {
+    set unit [::tafso::predict::gm_unit tt]
+    set ota [::tafso::predict::ota_gbw tt]
+    set sizes [::tafso::sizes::load]
+    set core [dict get $sizes gm_unit core]
+    set vsd [expr {[dict get [::tafso::gmid::corners] tt vdd] - [::tafso::predict::value [::tafso::predict::bias] gm_unit core_drain_v]}]
+    set checker [file join $test_root tests checker model_check.py]
+    set table [::tafso::gmid::path [dict get $core model]_w[string map {. p} [dict get $core w]] tt]
+    set status [catch {exec python3 $checker $table [dict get $core l] $vsd [dict get $unit vsg] \
+        [expr {[dict get $core w] * [dict get $core nf]}] [dict get $unit gm] \
+        [dict get $ota gm] [dict get $ota capacitance] [dict get $ota gbw]} output]
+    puts $output
+    set status
+} -result 0
+
+cleanupTests

@@ -11,7 +11,7 @@ tafso is plain Tcl 8.6. It writes netlists and ngspice decks, drives ngspice 45 
 | `make signoff` | writes the netlists from the sizes, draws the layouts and signs off the stage |
 | `make check` | runs the tests, then the same sign-off |
 
-`make pending` prints the open items, `make budget` times the CI stand-in (doc/ci_budget.md), and `bin/tafso help` lists the tool's own commands.
+`make pending` prints the open items, `make budget` times the CI stand-in (doc/ci_budget.md), and `bin/tafso help` lists the tool's own commands: `netlist` writes a cell's netlist from the sizes, `gmid` writes the gm/ID tables (doc/gmid.md), and `predict` gives the unit transconductance and the OTA's gain-bandwidth at each corner from those tables.
 
 ## Sign-off
 
@@ -35,10 +35,11 @@ The specification is `signoff/modulator.limits.toml`, an exact copy of the locke
 | folder | contents |
 |---|---|
 | bin/, lib/tafso/ | the tool |
-| design/ | loop choices and device sizes |
+| design/ | loop choices, device sizes and bias points |
 | cells/ | SPICE netlists of every cell (written by `tafso netlist`) |
 | layout/ | Magic Tcl per cell and shared drawing procedures |
-| benches/ | ngspice decks and their post scripts |
+| benches/ | ngspice decks, their post scripts and command benches |
+| gmid/ | gm/ID and resistor tables with their sweep list (written by `tafso gmid`) |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | tcltest suites, cases/, fixtures/, faults/, checker/ |
 | doc/ | design notes, design review, budgets |

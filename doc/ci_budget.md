@@ -55,3 +55,11 @@ The fault ota_pair_quartered_loop copies the project, rebuilds both netlists and
 The tests added with the OTA run ngspice too: tests/ota_second.test took 36 s of CPU and tests/ota_runner.test about 30 s. The clean-clone run of commit d6748bb (`bash .ci/run` with an empty HOME, 8 cores) took 401 s in all: 18 s of installing, 97 s of tests and 286 s of sign-off, against 234 s for the comparator alone.
 
 The OTA has 83 transistors and two pair dummies in its extracted netlist, against 50 in the device budget of the plan. It only enters transient runs once the stage exists, where it will add about 35 devices to the stage's count.
+
+## Model benches and the unit transconductor
+
+gm_model and gbw_model are command benches with no transient. Each corner runs one operating point and one AC point of the extracted cell (the unit at 1 kHz, the OTA at 10 MHz) after tafso's prediction. Rerun by hand in the run folders of `signoff run signoff/modulator.toml -j 8`, one gm_model run took 0.8 s and one gbw_model run 1.7 s of CPU, model reading included, so the six runs add about 8 CPU-seconds. The whole sign-off of that run took 215 s of wall time and 26 CPU-minutes on 8 cores, most of it the 90 comparator_offset runs as before.
+
+The tests added with the unit take about 45 s of CPU: tests/gmid.test about 30 s, most of it three spot checks that load the kit through its library file, tests/model_bench.test about 10 s and tests/gm_unit_runner.test about 8 s.
+
+The unit's extracted netlist has 36 devices: 26 transistors, 8 resistor segments and 2 capacitors. The device budget of the plan gives integrator2, with all its units and its CMFB, 70 devices, which two units already fill. The number of units and a leaner unit (shared bias devices, longer resistor segments) must be settled with the integrator, and the stage's T measured then.

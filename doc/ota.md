@@ -162,6 +162,24 @@ tests/ota_second.test runs the bench, an open-loop deck and Tian's probe on the 
 
 A factor of 2 in gain is 6 dB and a swapped sign moves a margin by 180 degrees, so the test compares gains within 1 dB and margins within 1 degree. The integrator margins differ by 1.04 degrees, and that case is a listed miss (tests/misses.txt). Tian's probe gives the return ratio of the break seen as a two-port, (Y12 + Y21)/(Y11 + Y22), while the double injection gives (Y21 - Y12)/(Y11 + 2 Y12 + Y22). The two differ only by Y12, the signal that the OTA passes back from its outputs to its inputs, and near the integrator crossover that is enough for the 1 degree measured. A second case compares within 2 degrees and passes, and a third shows that twice the integrator loop gain moves its margin by more than 2 degrees. Tian's formula is checked first on an ideal loop in benches/design/tian_check.sp, where both methods agree with the known return ratio within 1e-12.
 
+## Gain-bandwidth model
+
+`bin/tafso predict` gives the OTA's gain-bandwidth at each corner as gm / (2 pi C) from the corner's tables (doc/gmid.md).
+
+- The tail current is read from the table of the 25 um tail fingers at the bias diode's gate-source voltage, which comes from the table of the 2.5 um diode, and at the tail's own drain voltage. The two lie in different width bins, and the width ratio of 80 would give 800 uA where the tables and the cell give 877 uA at tt.
+- The pair's gm is (gm/ID) ID from the nfet_01v8_lvt table at half the tail current, with its source one gate-source voltage under the 0.9 V input common mode (solved with the tail current by fixed point) and its drain at the gate-source voltage of the n booster, whose own drain is taken as 0.9 V.
+- C is the 2.5 pF load of each output, CCP or CCN at the corner (2.0 fF/um2 and 0.15 fF/um of perimeter at tt, times 1.128 at ss and 0.880 at ff, read from the kit's MIM model at 1 MHz) and 0.34 pF for the cell's own output capacitance, the figure of the `cout` run at tt, 27 C.
+
+The gbw_model bench (`tclsh benches/model.tcl gbw`) measures the extracted cell in open loop with that load, the inputs held at 0.9 V for DC through 1 GH inductors and an ideal level shift, and reads the gain-bandwidth as |A| f at 10 MHz. On the schematic at tt, |A| f stays within 0.05 % of 425.3 MHz from 1 to 100 MHz, so the frequency does not matter. The sign-off run `signoff run signoff/modulator.toml -j 8` on the tree of the commit that adds this section gave:
+
+| corner | predicted (MHz) | measured (MHz) | error_pct |
+|---|---|---|---|
+| tt | 416.7 | 421.7 | 1.18 |
+| ss | 342.9 | 347.6 | 1.35 |
+| ff | 538.8 | 541.5 | 0.49 |
+
+Both benches are tested in tests/model_bench.test, and tests/checker/model_check.py recomputes the tt figure from gm / (2 pi C) with C added up by hand.
+
 ## Faults
 
 tests/faults/ota_pair_quartered.patch sets the pair to a quarter of its width (19 to 4.75 um a finger), and the [[fault]] entry ota_pair_quartered_loop expects spec:ota_loop_gain to fail. It is not caught.
