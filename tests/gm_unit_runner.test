@@ -24,6 +24,12 @@ test gm-runner-bad-current {a shift current of zero fails} -body {
     list $status [string match "*-it 0 is not a positive current*" $output]
 } -result {1 1}
 
+test gm-runner-bad-count {a negative sample count and zero jobs fail} -body {
+    lassign [run_runner -samples -1] first output_first
+    lassign [run_runner -jobs 0] second output_second
+    list $first [string match "*-samples -1 is not a count*" $output_first] $second [string match "*-jobs 0 is not a count*" $output_second]
+} -result {1 1 1 1}
+
 test gm-runner-broken-netlist {a netlist without the cell makes ngspice fail, and the runner with it} -body {
     lassign [run_runner -corner tt -netlist [case_path comparator_stuck.spice] -out [file join $folder broken]] status output
     list $status [string match "*tt failed*" $output]

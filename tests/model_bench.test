@@ -33,6 +33,11 @@ test model-error-text {a measurement that is not a number fails} -body {
     catch {::tafso::modelbench::error_pct 50 abc}
 } -result 1
 
+test model-worst-magnitude {the value of largest magnitude keeps its sign, in both orders} -body {
+    list [::tafso::modelbench::worst_magnitude {2.1 -5.6 3.5}] [::tafso::modelbench::worst_magnitude {-3.5 5.6 -2.1}] \
+        [catch {::tafso::modelbench::worst_magnitude {}}]
+} -result {-5.6 5.6 1}
+
 # NGSPICE OUTPUT
 test model-figure {a printed value is read} -body {
     ::tafso::modelbench::figure "Doing analysis\ngm_measured = 5.124784e-05\n" gm_measured

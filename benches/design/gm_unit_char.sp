@@ -19,7 +19,8 @@ set noaskquit
 op
 let supply_ua = -i(vsupply)*1e6
 let output_cm_ua = (i(voutp) + i(voutn))*1e6
-print supply_ua output_cm_ua
+let offset_ua = (i(voutp) - i(voutn))*1e6
+print supply_ua output_cm_ua offset_ua
 
 * TRANSCONDUCTANCE AND OUTPUT RESISTANCE
 ac lin 1 1k 1k

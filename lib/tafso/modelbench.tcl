@@ -13,6 +13,20 @@ proc ::tafso::modelbench::error_pct {predicted measured} {
     expr {100.0 * abs($predicted - $measured) / $measured}
 }
 
+# The value of largest magnitude, with its sign
+proc ::tafso::modelbench::worst_magnitude {values} {
+    if {![llength $values]} {
+        error "no values"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
 # The value printed once as 'NAME = number' in ngspice's output
 proc ::tafso::modelbench::figure {text name} {
     set values [regexp -all -inline -line -nocase "^\\s*[string tolower $name]\\s*=\\s*(\\S+)" $text]

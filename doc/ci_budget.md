@@ -62,4 +62,6 @@ gm_model and gbw_model are command benches with no transient. Each corner runs o
 
 The tests added with the unit take about 45 s of CPU: tests/gmid.test about 30 s, most of it three spot checks that load the kit through its library file, tests/model_bench.test about 10 s and tests/gm_unit_runner.test about 8 s.
 
+The clean-clone run of commit d24a975 (`bash .ci/run` with an empty HOME, 8 cores, while other simulations shared the machine) took 438 s in all: 7 s of installing, 105 s of tests and 326 s of sign-off.
+
 The unit's extracted netlist has 36 devices: 26 transistors, 8 resistor segments and 2 capacitors. The device budget of the plan gives integrator2, with all its units and its CMFB, 70 devices, which two units already fill. The number of units and a leaner unit (shared bias devices, longer resistor segments) must be settled with the integrator, and the stage's T measured then.

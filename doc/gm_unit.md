@@ -46,11 +46,23 @@ Amplitudes are differential peaks. The DC gain is Gm times the output resistance
 | ss | 0.966 | -9.2 | 0.962 to 1.144 |
 | ff | 0.945 | -5.9 | 0.944 to 1.009 |
 
-The dip of about 5 % from a few MHz upward is the divider of the bypass capacitor and the capacitance at the core gate (54 fF extracted). With 12 x 12 um capacitors the schematic dipped to 0.88, which is why the capacitors are 20 x 20 um. The phase at 64 MHz comes from the folding node and is about 0.3 ns of delay. The loop synthesis must carry both.
+The dip of about 5 % from a few MHz upward is the divider of the bypass capacitor and the capacitance from the core gate to ground, which the gates of the core and replica and the drain of the shift sink make up. With 12 x 12 um capacitors the schematic dipped to 0.88, which is why the capacitors are 20 x 20 um. The phase at 64 MHz comes from the folding node and is about 0.3 ns of delay. The loop synthesis must carry both.
 
 ### Common mode
 
-The outputs carry -1.2, 0.5 and -2.8 uA of common-mode current at tt, ss and ff (the sum of both, into the cell negative), from the replica's width bin and the mismatch between the n and p mirrors. The CMFB of the integrator takes it up.
+The outputs carry -1.2, 0.5 and -2.8 uA of common-mode current at tt, ss and ff (the sum of both, positive out of the cell), from the replica's width bin and the mismatch between the n and p mirrors. The CMFB of the integrator takes it up.
+
+### Mismatch
+
+`tclsh benches/design/gm_unit.tcl -samples 30` runs the same deck on the schematic with 30 fixed seeds of each corner's mismatch section (tt_mm, ss_mm, ff_mm). The input offset is the differential output current at zero input over Gm.
+
+| corner | Gm mean (uA/V) | sigma(Gm)/Gm | input offset sigma (mV) | HD3 at 0.3 V, mean and worst (dB) | HD2 at 0.3 V, worst (dB) | output common-mode current, worst (uA) |
+|---|---|---|---|---|---|---|
+| tt | 51.37 | 1.25 % | 15.4 | -76.3, -64.6 | -63.3 | -3.5 |
+| ss | 39.62 | 1.17 % | 16.3 | -63.0, -59.6 | -63.9 | 2.1 |
+| ff | 68.18 | 1.40 % | 14.6 | -69.3, -57.5 | -65.2 | -5.6 |
+
+Every sample meets -57 dB of HD3 at the sizing bias. The offset comes mostly from the 15 uA loads and the sinks, whose current error reaches the output whole, and it sits behind the first integrator's gain in the loop.
 
 ## Tuning
 
@@ -62,7 +74,18 @@ A replica loop will set it so that Gm is 50 uA/V at every corner. The schematic 
 | ss | 2.9 uA | 49.9 | -48.3 | 90.4 |
 | ff | 1.1 uA | 50.1 | -51.4 | 67.8 |
 
-Gm follows the core overdrive, so covering the mobility spread of the corners moves the overdrive by about a quarter either way, and the cancellation of the cubic term holds only within about 0.1 V of gate voltage around its best point. Tuned to 50 uA/V, the unit therefore misses the -57 dB target at ss and ff. This stands on the pending list as tafso:gm_unit:tuned_linearity. A tuning that leaves the core's overdrive alone, for instance steering part of the cascode current away from the outputs, would keep the HD3 of the sizing bias at every corner. It belongs to the bias cell's replica loop.
+Gm follows the core overdrive, so covering the mobility spread of the corners moves the overdrive by about a quarter either way, and the cancellation of the cubic term holds only within about 0.1 V of gate voltage around its best point. Tuned to 50 uA/V, the unit therefore misses the -57 dB target at ss and ff. This stands on the pending list as tafso:gm_unit:tuned_linearity, to be settled with the replica loop of the bias cell.
+
+We tried one tuning that leaves the core's overdrive alone. benches/design/gm_unit_steered.spice is a study variant in which the shift runs on ib, the core is a quarter larger, and it steers part of the folded current to vdd through a second cascode beside KP and KN (DP and DN). Runs of `tclsh benches/design/gm_unit.tcl -netlist benches/design/gm_unit_steered.spice -it A` with A from 1 to 2 uA give, near 50 uA/V:
+
+| corner | it | Gm (uA/V) | HD3 at 0.3 V (dB) | DC gain (dB) | phase at 64 MHz (deg) |
+|---|---|---|---|---|---|
+| tt | 1.7 uA | 45.2 | -71.1 | 38.9 | -14.6 |
+| ss | 1.0 uA | 47.8 | -68.6 | 42.8 | -15.9 |
+| ff | 1.7 uA | 59.8 | -57.3 | 41.2 | -13.0 |
+| ff | 2.0 uA | 42.9 | -48.6 | 37.9 | -13.9 |
+
+The steering holds the HD3 at tt and ss, but at ff the core carries 1.7 times the signal current of the tuned output, and the steered pair, in moderate inversion, divides it unevenly, so 50 uA/V lands near -53 dB. The dump devices also sit at the folding node as a low impedance, which takes the DC gain under 50 dB and doubles the phase at 64 MHz. The variant is therefore kept as a study and not as the cell.
 
 ## Prediction
 
@@ -83,3 +106,11 @@ tests/model_bench.test has the bench's cases, and tests/checker/model_check.py r
 The unit takes 81 uA at tt, against 30 uA in the plan. The folded output needs the 15 uA loads, because the cascodes must carry the peak difference current of 7.5 uA a side without running dry, and the core overdrive of 0.7 V that the linearity asks for costs 2 x 15 uA for 50 uA/V. The cell is 45.3 x 76.8 um and its extracted netlist holds 36 devices (26 transistors, 8 resistor segments, 2 capacitors), against 70 devices planned for the whole integrator2. Both budgets must be revisited when the number of units of the integrator is fixed.
 
 The architecture names nfet_01v8 and pfet_01v8 as the core transistors. The core and the p cascodes are pfet_01v8_lvt: a pfet_01v8 core needs its gates near 0.3 V, where the shift sinks leave the saturation at the negative peaks at ss.
+
+## Open points
+
+- Tuned to 50 uA/V, the HD3 at 0.3 V misses -57 dB at ss and ff (Tuning above), pending as tafso:gm_unit:tuned_linearity.
+- The replica loop that sets it is not built, so the unit is measured and predicted at the sizing's currents, pending as tafso:gm_unit:replica_bias.
+- The current (81 uA at tt) and the extracted device count (36) are over the plan's budgets.
+- Each level-shift resistor is drawn as four segments, whose contacts add 2 % to its resistance over the schematic's single body.
+- No noise analysis was run, and no xschem schematic was drawn.
