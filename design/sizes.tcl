@@ -1,5 +1,6 @@
 # Device sizes of every cell, read by the netlist writer (tafso netlist) and the layout scripts.
 # Each group gives the kit model, the finger width w and length l in um, and the finger count nf.
+# For a resistor, l is the whole length and nf the number of segments in series.
 # A differential group (pair, latch, reset) gives one side.
 
 # COMPARATOR
@@ -48,7 +49,7 @@ dict set sizes ota comp         {model cap_mim_m3_1  w 16    l 16   nf 1}
 # p mirrors share l 4, so that each ratio is set by w alone.
 dict set sizes gm_unit bias_n      {model nfet_01v8        w 8     l 2   nf 1}
 dict set sizes gm_unit shift_sink  {model nfet_01v8        w 16    l 2   nf 1}
-dict set sizes gm_unit shift       {model res_high_po_0p35 w 0.35  l 80  nf 1}
+dict set sizes gm_unit shift       {model res_high_po_0p35 w 0.35  l 80  nf 4}  ;# four segments of 20 um
 dict set sizes gm_unit bypass      {model cap_mim_m3_1     w 20    l 20  nf 1}
 dict set sizes gm_unit core        {model pfet_01v8_lvt    w 2.7   l 2   nf 1}
 dict set sizes gm_unit replica     {model pfet_01v8_lvt    w 0.675 l 2   nf 1}
@@ -56,8 +57,8 @@ dict set sizes gm_unit sink_ref    {model nfet_01v8        w 4.5   l 1   nf 1}
 dict set sizes gm_unit sink        {model nfet_01v8        w 4.5   l 1   nf 2}
 dict set sizes gm_unit casc_n      {model nfet_01v8        w 4     l 0.5 nf 1}
 dict set sizes gm_unit p_ref       {model pfet_01v8        w 2     l 4   nf 1}
-dict set sizes gm_unit p_load      {model pfet_01v8        w 15    l 4   nf 1}
-dict set sizes gm_unit p_fix       {model pfet_01v8        w 7.5   l 4   nf 1}
+dict set sizes gm_unit p_load      {model pfet_01v8        w 17.5  l 4   nf 1}
+dict set sizes gm_unit p_fix       {model pfet_01v8        w 8.75  l 4   nf 1}
 dict set sizes gm_unit casc_p      {model pfet_01v8_lvt    w 16    l 0.5 nf 1}
 dict set sizes gm_unit casc_bias_p {model pfet_01v8_lvt    w 1     l 4   nf 1}
 dict set sizes gm_unit casc_bias_n {model nfet_01v8        w 0.42  l 16  nf 1}

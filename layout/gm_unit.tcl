@@ -56,6 +56,9 @@ proc gm_unit::passives {bypass shift frame} {
 
     set cap [draw::generate_passive cap_mim_m3_1 [list w [dict get $bypass w] l [dict get $bypass l]]]
     lassign [draw::layer_box $cap metal3] x1 y1 x2 y2
+    if {[dict get $shift nf] != 4} {
+        fail "the shift resistors are drawn in four segments, not [dict get $shift nf]"
+    }
     set length [expr {[dict get $shift l] / 4.0}]
     if {abs($length * 200 - round($length * 200)) > 1e-6} {
         fail "a shift resistor of [dict get $shift l] um splits into segments off the 5 nm grid"

@@ -143,8 +143,9 @@ test model-predict-unknown-corner {tafso predict at a corner the tables lack fai
 } -result {1 1}
 
 # SECOND CALCULATION
-# numpy interpolates the same table entry on its own and forms gm = (gm/ID) x ID,
-# and GBW = gm / (2 pi C) is formed from the printed parts.
+# numpy interpolates the same table entries on its own and forms gm = (gm/ID) x ID
+# with the shift sink's divider 1 / (1 + R gds), and GBW = gm / (2 pi C) with C
+# added up by hand.
 test model-checker {numpy agrees with tafso predict on the unit Gm and the OTA GBW at tt} -body {
     set unit [::tafso::predict::gm_unit tt]
     set ota [::tafso::predict::ota_gbw tt]
@@ -153,8 +154,11 @@ test model-checker {numpy agrees with tafso predict on the unit Gm and the OTA G
     set vsd [expr {[dict get [::tafso::gmid::corners] tt vdd] - [::tafso::predict::value [::tafso::predict::bias] gm_unit core_drain_v]}]
     set checker [file join $test_root tests checker model_check.py]
     set table [::tafso::gmid::path [dict get $core model]_w[string map {. p} [dict get $core w]] tt]
+    set sink [dict get $sizes gm_unit shift_sink]
     set status [catch {exec python3 $checker $table [dict get $core l] $vsd [dict get $unit vsg] \
-        [expr {[dict get $core w] * [dict get $core nf]}] [dict get $unit gm] \
+        [expr {[dict get $core w] * [dict get $core nf]}] [::tafso::gmid::path nfet_01v8_w2 tt] [dict get $sink l] \
+        [dict get $unit gate_v] [expr {[dict get $unit shift_current] / ([dict get $sink w] * [dict get $sink nf])}] \
+        [dict get $unit shift_current] [dict get $unit resistance] [dict get $unit gm] \
         [dict get $ota gm] [dict get $ota capacitance] [dict get $ota gbw]} output]
     puts $output
     set status

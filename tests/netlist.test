@@ -31,6 +31,14 @@ test netlist-resistor {a res_high_po line takes the length only, and another mod
         [catch {::tafso::netlist::resistor RT vdd vcp vss {model nfet_01v8 w 1 l 1 nf 1}} message] $message
 } -result {{XRT vdd vcp vss sky130_fd_pr__res_high_po_0p35 l=40} 1 {RT: nfet_01v8 is not a res_high_po}}
 
+test netlist-resistor-segments {a resistor of nf 4 is four equal segments in series, and a broken count fails} -body {
+    list [::tafso::netlist::resistor RSP inp gp vss {model res_high_po_0p35 w 0.35 l 80 nf 4}] \
+        [catch {::tafso::netlist::resistor RSP inp gp vss {model res_high_po_0p35 w 0.35 l 80 nf 2.5}} message] $message
+} -result {{XRSP_0 inp RSP_1 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRSP_1 RSP_1 RSP_2 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRSP_2 RSP_2 RSP_3 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRSP_3 RSP_3 gp vss sky130_fd_pr__res_high_po_0p35 l=20} 1 {RSP: a resistor has a whole number of segments, not 2.5}}
+
 test netlist-capacitor {a MIM line names the top plate first, and fingers fail} -body {
     list [::tafso::netlist::capacitor CCP outp vss {model cap_mim_m3_1 w 16 l 16 nf 1}] \
         [catch {::tafso::netlist::capacitor CCP outp vss {model cap_mim_m3_1 w 16 l 16 nf 2}} message] $message

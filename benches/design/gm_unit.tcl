@@ -5,6 +5,7 @@ package require tafso
 package require math::statistics
 
 set root $::tafso::root
+set hd3_target -57   ;# dB at 0.3 V, the unit's target in the plan
 set options [dict create -corner all -samples 0 -jobs 4 -netlist [file join $root cells gm_unit.spice] \
     -out [file join $root build design gm_unit] -ib 2e-6 -it 2e-6]
 foreach {name value} $argv {
@@ -129,8 +130,8 @@ if {[dict get $options -samples] == 0} {
     }
     exit 0
 }
-puts "| corner | samples | Gm mean (uA/V) | sigma(Gm)/Gm (%) | input offset sigma (mV) | HD3 at 0.3 V, mean and worst (dB) | HD2 at 0.3 V, worst (dB) | output CM current, worst (uA) |"
-puts "|---|---|---|---|---|---|---|---|"
+puts "| corner | samples | Gm mean (uA/V) | sigma(Gm)/Gm (%) | input offset sigma (mV) | HD3 at 0.3 V, mean and worst (dB) | samples over $hd3_target dB | HD2 at 0.3 V, worst (dB) | output CM current, worst (uA) |"
+puts "|---|---|---|---|---|---|---|---|---|"
 foreach name [lsort -unique [lmap entry $results {lindex $entry 0}]] {
     set gm {}
     set offset {}
@@ -147,8 +148,9 @@ foreach name [lsort -unique [lmap entry $results {lindex $entry 0}]] {
         lappend common [dict get $result output_cm_ua]
     }
     set mean [::math::statistics::mean $gm]
-    puts [format "| %s | %d | %.2f | %.2f | %.2f | %.1f, %.1f | %.1f | %.2f |" $name [llength $gm] $mean \
+    set over [llength [lmap value $hd3 {expr {$value > $hd3_target ? $value : [continue]}}]]
+    puts [format "| %s | %d | %.2f | %.2f | %.2f | %.1f, %.1f | %d | %.1f | %.2f |" $name [llength $gm] $mean \
         [expr {100 * [::math::statistics::stdev $gm] / $mean}] [::math::statistics::stdev $offset] \
-        [::math::statistics::mean $hd3] [tcl::mathfunc::max {*}$hd3] [tcl::mathfunc::max {*}$hd2] \
+        [::math::statistics::mean $hd3] [tcl::mathfunc::max {*}$hd3] $over [tcl::mathfunc::max {*}$hd2] \
         [::tafso::modelbench::worst_magnitude $common]]
 }

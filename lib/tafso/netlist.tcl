@@ -19,16 +19,28 @@ proc ::tafso::netlist::device {name drain gate source body device} {
 }
 
 # A res_high_po of the kit's fixed widths takes only its length; the third
-# terminal is the substrate under the body.
+# terminal is the substrate under the body. nf counts segments in series, each
+# of l/nf, as the layout draws them, since every segment adds its contacts.
 proc ::tafso::netlist::resistor {name a b body device} {
     set model [dict get $device model]
     if {![string match res_high_po_* $model]} {
         error "$name: $model is not a res_high_po"
     }
-    if {[dict get $device nf] != 1} {
-        error "$name: a resistor has one body, not [dict get $device nf]"
+    set segments [dict get $device nf]
+    if {![string is integer -strict $segments]} {
+        error "$name: a resistor has a whole number of segments, not $segments"
     }
-    return "X$name $a $b $body sky130_fd_pr__$model l=[dict get $device l]"
+    set length [format %.6g [expr {[dict get $device l] / double($segments)}]]
+    if {$segments == 1} {
+        return "X$name $a $b $body sky130_fd_pr__$model l=$length"
+    }
+    set lines {}
+    for {set segment 0} {$segment < $segments} {incr segment} {
+        set from [expr {$segment == 0 ? $a : "${name}_$segment"}]
+        set to [expr {$segment == $segments - 1 ? $b : "${name}_[expr {$segment + 1}]"}]
+        lappend lines "X${name}_$segment $from $to $body sky130_fd_pr__$model l=$length"
+    }
+    return [join $lines \n]
 }
 
 # MIM capacitor, top plate first

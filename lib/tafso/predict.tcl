@@ -88,7 +88,8 @@ proc ::tafso::predict::mim {device corner} {
 }
 
 # UNIT TRANSCONDUCTOR
-# The shift current through the resistor sets the core's gate voltage, and the
+# The shift current through the resistor, with the contacts of each of its
+# segments, sets the core's gate voltage, and the
 # core transconductance is the unit's: the sinks and cascodes pass the
 # difference current whole.
 proc ::tafso::predict::gm_unit {corner_name {sizes ""} {bias ""}} {
@@ -103,7 +104,8 @@ proc ::tafso::predict::gm_unit {corner_name {sizes ""} {bias ""}} {
 
     set shift_current [expr {[value $bias gm_unit it] * [ratio $sink $reference]}]
     set resistors [::tafso::gmid::load [::tafso::gmid::path [dict get $shift model] $corner_name]]
-    set resistance [::tafso::gmid::resistance $resistors [dict get $shift l]]
+    set segments [dict get $shift nf]
+    set resistance [expr {$segments * [::tafso::gmid::resistance $resistors [expr {[dict get $shift l] / double($segments)}]]}]
     set input_v [expr {[value $bias gm_unit input_cm_ratio] * $vdd}]
     set gate_v [expr {$input_v - $shift_current * $resistance}]
 
@@ -114,8 +116,18 @@ proc ::tafso::predict::gm_unit {corner_name {sizes ""} {bias ""}} {
     set width [expr {[dict get $core w] * [dict get $core nf]}]
     set id [expr {[::tafso::gmid::lookup $fets id_w $l $vsd 0 $vsg] * $width}]
     set gm_id [::tafso::gmid::lookup $fets gm_id $l $vsd 0 $vsg]
-    return [dict create corner $corner_name gm [expr {$gm_id * $id}] gm_id $gm_id id $id \
-        vsg $vsg gate_v $gate_v shift_current $shift_current resistance $resistance]
+
+    # The sink's output conductance in series with the resistor divides the
+    # signal before it reaches the core gate. The sink lies above 7 um, where
+    # there is no table, so its gds/ID comes from the 2 um table at the same
+    # current density.
+    set sinks [::tafso::gmid::load [::tafso::gmid::path nfet_01v8_w2 $corner_name]]
+    set density [expr {$shift_current / ([dict get $sink w] * [dict get $sink nf])}]
+    set sink_vgs [::tafso::gmid::vgs_for $sinks [dict get $sink l] $gate_v 0 $density]
+    set sink_gds [expr {[::tafso::gmid::lookup $sinks gds_id [dict get $sink l] $gate_v 0 $sink_vgs] * $shift_current}]
+    set divider [expr {1 / (1 + $resistance * $sink_gds)}]
+    return [dict create corner $corner_name gm [expr {$divider * $gm_id * $id}] gm_id $gm_id id $id \
+        vsg $vsg gate_v $gate_v shift_current $shift_current resistance $resistance divider $divider]
 }
 
 # FRONT-END OTA

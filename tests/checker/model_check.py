@@ -28,26 +28,39 @@ def read(path):
     return header, np.array(rows)
 
 
-def gm(path, length, vds, vgs, width):
+def grid(path, length, name, vds=None):
+    """Columns vgs and NAME at one length, vsb 0, interpolated in vds where asked."""
     header, data = read(path)
     data = data[np.isclose(data[:, 0], length) & np.isclose(data[:, 2], 0.0)]
     if not len(data):
         raise ValueError(f"{path}: no rows at l {length} and vsb 0")
     grids = [np.unique(data[:, 1]), np.unique(data[:, 3])]
-    shape = [len(grid) for grid in grids]
-    values = {}
-    for name in ("id_w", "gm_id"):
-        column = data[:, header.index(name)]
-        table = np.full(shape, np.nan)
-        for row, value in zip(data, column):
-            table[np.searchsorted(grids[0], row[1]), np.searchsorted(grids[1], row[3])] = value
-        values[name] = RegularGridInterpolator(grids, table)([[vds, vgs]])[0]
+    table = np.full([len(grid) for grid in grids], np.nan)
+    column = header.index(name)
+    for row in data:
+        table[np.searchsorted(grids[0], row[1]), np.searchsorted(grids[1], row[3])] = row[column]
+    return RegularGridInterpolator(grids, table), grids[1]
+
+
+def gm(path, length, vds, vgs, width):
+    values = {name: grid(path, length, name)[0]([[vds, vgs]])[0] for name in ("id_w", "gm_id")}
     return values["gm_id"] * values["id_w"] * width
 
 
+def divider(path, length, vds, density, current, resistance):
+    """1 / (1 + R gds) of the shift sink, at the gate-source voltage where id_w meets the density."""
+    id_w, vgs = grid(path, length, "id_w")
+    gds_id = grid(path, length, "gds_id")[0]
+    currents = id_w(np.column_stack([np.full(len(vgs), vds), vgs]))
+    gate = np.interp(density, currents, vgs)
+    return 1 / (1 + resistance * gds_id([[vds, gate]])[0] * current)
+
+
 def main():
-    path, length, vds, vgs, width, unit_gm, ota_gm, capacitance, gbw = sys.argv[1:]
-    expected_gm = gm(path, float(length), float(vds), float(vgs), float(width))
+    (path, length, vds, vgs, width, sink_path, sink_length, gate, density, current, resistance,
+     unit_gm, ota_gm, capacitance, gbw) = sys.argv[1:]
+    expected_gm = gm(path, float(length), float(vds), float(vgs), float(width)) * divider(
+        sink_path, float(sink_length), float(gate), float(density), float(current), float(resistance))
     expected_gbw = float(ota_gm) / (2 * math.pi * LOAD)
     checks = [
         ("unit gm", float(unit_gm), expected_gm),

@@ -2,10 +2,10 @@
 
 The Gm-C integrator and the summing node are built from parallel copies of one unit transconductor, gm_unit, of 50 uA/V. Its core is a pseudo-differential pair of pfet_01v8_lvt devices in strong inversion. Each core current is a square law in its gate voltage, and the quadratic terms cancel in the difference of the two currents as long as the gates keep a fixed common mode, which the driving stage holds. Every signal path is feed-forward: there is no local feedback loop and no common-mode feedback inside the unit.
 
-- **Level shift.** The inputs sit at the front-end OTA's output common mode (0.565 vdd). Each core gate is taken one resistor drop below its input: a sink of 4 uA draws current from the input through RSP or RSN (res_high_po_0p35, 80 um, 80.6 kohm at tt). The drop sets the core's overdrive, and the current on pin it sets the drop, so it tunes the transconductance. A 20 x 20 um MIM capacitor across each resistor keeps the shift from adding a pole at the core gates.
+- **Level shift.** The inputs sit at the front-end OTA's output common mode (0.565 vdd). Each core gate is taken one resistor drop below its input: a sink of 4 uA draws current from the input through RSP or RSN (res_high_po_0p35, four segments of 20 um, 83.4 kohm at tt with the segments' contacts). The drop sets the core's overdrive, and the current on pin it sets the drop, so it tunes the transconductance. A 20 x 20 um MIM capacitor across each resistor keeps the shift from adding a pole at the core gates.
 - **Core.** CP and CN (2.7/2 um) run at an overdrive near 0.7 V, where the lvt pfet's cubic term is smallest. The overdrive is set by the shift and not by a current, so the core current follows the corner (12 to 19 uA a side).
-- **Common-mode cancellation.** RP and RN, a quarter of the core each, copy the core's common-mode current, including the part in the square of the input, into the n sinks SFP and SFN. The sinks also carry a fixed 15 uA from PF, so that the folded cascodes KP and KN pass only the fixed current and the difference current of the core.
-- **Folded output.** The core drains sit at about 0.6 V, which gives the core 1 V or more of drain-source voltage at every corner. The outputs are the drains of the n cascodes KP and KN, loaded by the p mirrors LP and LN (15 uA) with the lvt cascodes QP and QN.
+- **Common-mode cancellation.** RP and RN, a quarter of the core each, copy the core's common-mode current, including the part in the square of the input, into the n sinks SFP and SFN. The sinks also carry a fixed 17.5 uA from PF, so that the folded cascodes KP and KN pass only the fixed current and the difference current of the core.
+- **Folded output.** The core drains sit at about 0.6 V, which gives the core 1 V or more of drain-source voltage at every corner. The outputs are the drains of the n cascodes KP and KN, loaded by the p mirrors LP and LN (17.5 uA) with the lvt cascodes QP and QN.
 - **Bias.** Pin ib (2 uA) biases the loads, PF and the two cascode gates. Pin it (2 uA) sets the shift only, so that a replica loop can tune the transconductance without moving the other bias points.
 
 The schematic is cells/gm_unit.spice, written by `bin/tafso netlist gm_unit` from design/sizes.tcl (section UNIT TRANSCONDUCTOR), and the operating currents and levels are in design/bias.tcl. The layout is described in doc/gm_unit_layout.md.
@@ -32,25 +32,25 @@ which runs benches/design/gm_unit_char.sp at each sign-off corner: an operating 
 
 | corner | Gm (uA/V) | DC gain (dB) | supply (uA) | HD3 at 0.1 V (dB) | at 0.2 V | at 0.25 V | at 0.3 V |
 |---|---|---|---|---|---|---|---|
-| tt | 52.4 | 59.0 | 80.9 | -97.0 | -81.4 | -75.3 | -69.7 |
-| ss | 40.4 | 53.3 | 72.2 | -82.3 | -69.6 | -65.2 | -61.4 |
-| ff | 69.5 | 62.4 | 89.9 | -85.4 | -76.8 | -78.5 | -74.3 |
+| tt | 52.4 | 57.7 | 85.7 | -119.0 | -95.7 | -86.2 | -78.7 |
+| ss | 40.5 | 51.8 | 77.1 | -84.4 | -71.7 | -67.4 | -63.7 |
+| ff | 69.6 | 61.2 | 94.4 | -82.4 | -71.7 | -69.3 | -68.9 |
 
-Amplitudes are differential peaks. The DC gain is Gm times the output resistance of one side (17.0, 11.4 and 18.9 Mohm). The schematic gives the same picture (51.2, 39.5 and 68.0 uA/V, 58.9, 53.2 and 62.3 dB, -74.8, -63.1 and -81.1 dB at 0.3 V), so the layout costs about 1 dB of HD3 at tt and ss.
+Amplitudes are differential peaks. The DC gain is Gm times the output resistance of one side (14.6, 9.7 and 16.5 Mohm). The schematic, which carries the resistors in the same four segments, gives the same Gm and DC gain and -77.8, -63.4 and -69.7 dB of HD3 at 0.3 V, within 1 dB of the extracted cell.
 
 ### Frequency response
 
 | corner | Gm at 64 MHz over Gm at 1 kHz | phase at 64 MHz (deg) | Gm from 1 to 500 MHz over Gm at 1 kHz |
 |---|---|---|---|
-| tt | 0.954 | -7.5 | 0.952 to 1.066 |
-| ss | 0.966 | -9.2 | 0.962 to 1.144 |
-| ff | 0.945 | -5.9 | 0.944 to 1.009 |
+| tt | 0.954 | -7.2 | 0.952 to 1.072 |
+| ss | 0.966 | -8.9 | 0.962 to 1.153 |
+| ff | 0.945 | -5.7 | 0.944 to 1.012 |
 
 The dip of about 5 % from a few MHz upward is the divider of the bypass capacitor and the capacitance from the core gate to ground, which the gates of the core and replica and the drain of the shift sink make up. With 12 x 12 um capacitors the schematic dipped to 0.88, which is why the capacitors are 20 x 20 um. The phase at 64 MHz comes from the folding node and is about 0.3 ns of delay. The loop synthesis must carry both.
 
 ### Common mode
 
-The outputs carry -1.2, 0.5 and -2.8 uA of common-mode current at tt, ss and ff (the sum of both, positive out of the cell), from the replica's width bin and the mismatch between the n and p mirrors. The CMFB of the integrator takes it up.
+The outputs carry -1.2, 0.5 and -2.6 uA of common-mode current at tt, ss and ff (the sum of both, positive out of the cell), from the replica's width bin and the mismatch between the n and p mirrors. The CMFB of the integrator takes it up.
 
 ### Mismatch
 
@@ -58,21 +58,21 @@ The outputs carry -1.2, 0.5 and -2.8 uA of common-mode current at tt, ss and ff 
 
 | corner | Gm mean (uA/V) | sigma(Gm)/Gm | input offset sigma (mV) | HD3 at 0.3 V, mean and worst (dB) | HD2 at 0.3 V, worst (dB) | output common-mode current, worst (uA) |
 |---|---|---|---|---|---|---|
-| tt | 51.37 | 1.25 % | 15.4 | -76.3, -64.6 | -63.3 | -3.5 |
-| ss | 39.62 | 1.17 % | 16.3 | -63.0, -59.6 | -63.9 | 2.1 |
-| ff | 68.18 | 1.40 % | 14.6 | -69.3, -57.5 | -65.2 | -5.6 |
+| tt | 52.50 | 1.41 % | 14.3 | -77.2, -66.5 | -59.7 | -3.6 |
+| ss | 40.51 | 1.32 % | 15.4 | -63.3, -60.0 | -61.8 | 2.7 |
+| ff | 69.71 | 1.60 % | 13.3 | -71.7, -63.0 | -60.9 | -5.7 |
 
-Every sample meets -57 dB of HD3 at the sizing bias. The offset comes mostly from the 15 uA loads and the sinks, whose current error reaches the output whole, and it sits behind the first integrator's gain in the loop.
+Every sample meets -57 dB of HD3 at the sizing bias. With 15 uA loads (p_load at 15 um and p_fix at 7.5 um, the same run at ff) two of the 30 samples fell to -55.2 dB, because the cascodes, which carry the load current less the difference current, ran close to empty at the signal peaks, so the loads carry 17.5 uA. The offset comes mostly from the loads and the sinks, whose current error reaches the output whole, and it sits behind the first integrator's gain in the loop.
 
 ## Tuning
 
 A replica loop will set it so that Gm is 50 uA/V at every corner. The schematic runs of `tclsh benches/design/gm_unit.tcl -it A` give:
 
-| corner | it for 50 uA/V | Gm (uA/V) | HD3 at 0.3 V (dB) | supply (uA) |
+| corner | it | Gm (uA/V) | HD3 at 0.3 V (dB) | supply (uA) |
 |---|---|---|---|---|
-| tt | 1.9 uA (2 uA gives 51.2) | 51.2 | -74.8 | 79.3 |
-| ss | 2.9 uA | 49.9 | -48.3 | 90.4 |
-| ff | 1.1 uA | 50.1 | -51.4 | 67.8 |
+| tt | 1.9 uA | 50.8 | -81.0 | 83.3 |
+| ss | 2.8 uA | 49.9 | -49.9 | 95.2 |
+| ff | 1.1 uA | 50.9 | -51.3 | 73.0 |
 
 Gm follows the core overdrive, so covering the mobility spread of the corners moves the overdrive by about a quarter either way, and the cancellation of the cubic term holds only within about 0.1 V of gate voltage around its best point. Tuned to 50 uA/V, the unit therefore misses the -57 dB target at ss and ff. This stands on the pending list as tafso:gm_unit:tuned_linearity, to be settled with the replica loop of the bias cell.
 
@@ -89,21 +89,21 @@ The steering holds the HD3 at tt and ss, but at ff the core carries 1.7 times th
 
 ## Prediction
 
-`bin/tafso predict` gives the unit's Gm at the sizing bias from the corner's tables (doc/gmid.md). The shift current is it times the width ratio of SSP to MT, the resistance comes from the resistor table of the corner, the core's source-gate voltage is vdd less the shifted input common mode, and Gm is (gm/ID) ID of the core from the pfet_01v8_lvt table at that voltage, with VSD taken as vdd less 0.6 V (design/bias.tcl). The prediction leaves out the share of the signal current lost in the folding node and the contact resistance of the four segments that each resistor is drawn in (2 % of the resistance), so it reads 1 to 3 % high.
+`bin/tafso predict` gives the unit's Gm at the sizing bias from the corner's tables (doc/gmid.md). The shift current is it times the width ratio of SSP to MT, the resistance comes from the resistor table of the corner, the core's source-gate voltage is vdd less the shifted input common mode, and Gm is (gm/ID) ID of the core from the pfet_01v8_lvt table at that voltage, with VSD taken as vdd less 0.6 V (design/bias.tcl). The resistance is four times that of one 20 um segment from the resistor table of the corner, as the resistors are drawn. The output conductance of the shift sink in series with the resistor divides the signal by 1 + R gds before it reaches the core gate (0.96 at every corner), and gds comes from the nfet_01v8 table of 2 um fingers at the sink's current density, since the 16 um sink lies in a width bin without a table. The prediction leaves out the 1 % of the signal current that the sinks and the core's own drain conductance take at the folding node.
 
-The gm_model bench (`tclsh benches/model.tcl gm`, a command bench of signoff/modulator.toml) runs the prediction for the corner and measures the extracted cell at 1 kHz with the deck that lib/tafso/modelbench.tcl writes, both outputs held at 0.565 vdd and both bias pins fed with the sizing's currents. The sign-off run `signoff run signoff/modulator.toml -j 8` on the tree of the commit that adds this note gave:
+The gm_model bench (`tclsh benches/model.tcl gm`, a command bench of signoff/modulator.toml) runs the prediction for the corner and measures the extracted cell at 1 kHz with the deck that lib/tafso/modelbench.tcl writes, both outputs held at 0.565 vdd and both bias pins fed with the sizing's currents. The sign-off run `signoff run signoff/modulator.toml -j 6` on the tree of the commit that last changes this note gave:
 
 | corner | predicted (uA/V) | measured (uA/V) | error_pct |
 |---|---|---|---|
-| tt | 53.45 | 52.54 | 1.73 |
-| ss | 41.55 | 40.54 | 2.51 |
-| ff | 70.74 | 69.78 | 1.37 |
+| tt | 52.76 | 52.58 | 0.34 |
+| ss | 40.88 | 40.58 | 0.73 |
+| ff | 69.89 | 69.83 | 0.08 |
 
-tests/model_bench.test has the bench's cases, and tests/checker/model_check.py recomputes the tt prediction in numpy from the same table (gm = (gm/ID) ID by its own interpolation).
+tests/model_bench.test has the bench's cases, and tests/checker/model_check.py recomputes the tt prediction in numpy from the same tables, gm = (gm/ID) ID of the core and the divider 1 / (1 + R gds) of the sink, each by its own interpolation.
 
 ## Current and size
 
-The unit takes 81 uA at tt, against 30 uA in the plan. The folded output needs the 15 uA loads, because the cascodes must carry the peak difference current of 7.5 uA a side without running dry, and the core overdrive of 0.7 V that the linearity asks for costs 2 x 15 uA for 50 uA/V. The cell is 45.3 x 76.8 um and its extracted netlist holds 36 devices (26 transistors, 8 resistor segments, 2 capacitors), against 70 devices planned for the whole integrator2. Both budgets must be revisited when the number of units of the integrator is fixed.
+The unit takes 86 uA at tt, against 30 uA in the plan. The folded output needs the 17.5 uA loads, because the cascodes must carry the peak difference current of 7.5 uA a side (10.4 uA at ff) without running dry, and the core overdrive of 0.7 V that the linearity asks for costs 2 x 16 uA for 50 uA/V. The cell is 45.3 x 78.3 um and its extracted netlist holds 36 devices (26 transistors, 8 resistor segments, 2 capacitors), against 70 devices planned for the whole integrator2. Both budgets must be revisited when the number of units of the integrator is fixed.
 
 The architecture names nfet_01v8 and pfet_01v8 as the core transistors. The core and the p cascodes are pfet_01v8_lvt: a pfet_01v8 core needs its gates near 0.3 V, where the shift sinks leave the saturation at the negative peaks at ss.
 
@@ -111,6 +111,5 @@ The architecture names nfet_01v8 and pfet_01v8 as the core transistors. The core
 
 - Tuned to 50 uA/V, the HD3 at 0.3 V misses -57 dB at ss and ff (Tuning above), pending as tafso:gm_unit:tuned_linearity.
 - The replica loop that sets it is not built, so the unit is measured and predicted at the sizing's currents, pending as tafso:gm_unit:replica_bias.
-- The current (81 uA at tt) and the extracted device count (36) are over the plan's budgets.
-- Each level-shift resistor is drawn as four segments, whose contacts add 2 % to its resistance over the schematic's single body.
+- The current (86 uA at tt) and the extracted device count (36) are over the plan's budgets.
 - No noise analysis was run, and no xschem schematic was drawn.

@@ -4,7 +4,7 @@ The unit transconductor is drawn by layout/gm_unit.tcl from the sizes in design/
 
     make build/gds/gm_unit.gds
 
-and exits with status 1 and a message on standard error when a size group is missing or a shift resistor cannot be split into four segments on the 5 nm grid.
+and exits with status 1 and a message on standard error when a size group is missing, or when the shift resistors are not of four segments (nf 4 in the sizes, which the netlist writer also draws as four series segments) that lie on the 5 nm grid.
 
 ## Floorplan
 
@@ -16,7 +16,7 @@ Five routed rows lie between the vss rail and the vdd rail. The bypass capacitor
 | sink | 19.97 to 25.04 | KN SFN, ND, mirrored SFP KP | down |
 | BN | 27.07 to 28.06 | BN | up |
 | core | 29.54 to 32.86 | MP CP RP, mirrored RN CN PV | down |
-| load | 35.73 to 52.34 | QN LN, PF, mirrored LP QP, then BP | up |
+| load | 35.73 to 53.84 | QN LN, PF, mirrored LP QP, then BP | up |
 | level shift | -23.00 to -2.60 | CFP left and CFN right, RSP and RSN under both | |
 
 - BN has a 16 um gate, so it takes a row of its own. It sits on the p-tap over the sink row, which both rows use for their vss strips.
@@ -42,7 +42,7 @@ The resistors lie under the capacitors in eight horizontal lines at a 0.83 um pi
 
 ## Taps and well
 
-Substrate taps run under the vss rail and under BN, both tied to vss. The n-well spans the core and load rows, with n-taps under the vdd rail and between the two p rows. The load row is 16.6 um high, so the tap under the vdd rail alone would leave the core row beyond the 15 um latch-up distance.
+Substrate taps run under the vss rail and under BN, both tied to vss. The n-well spans the core and load rows, with n-taps under the vdd rail and between the two p rows. The load row is 18.1 um high, so the tap under the vdd rail alone would leave the core row beyond the 15 um latch-up distance.
 
 For the n-tap between the rows, draw.tcl now ends a tap strip of kind ntap 0.2 um inside the cell sides, as the vdd tap already did. The comparator and the OTA have only p-taps between rows and are unchanged.
 
@@ -59,23 +59,23 @@ For the n-tap between the rows, draw.tcl now ends a tap strip of kind ntap 0.2 u
 
 ## Size
 
-The cell is 45.32 um wide between the rail ends and 76.84 um high from the bottom of the capacitors to the top of the vdd rail. signoff reports a GDS extent of 3508.4 um2. The two 20 x 20 um capacitors side by side set the width, and the rows are at most 22 um wide. The bias and load rows, with their 16 um fingers, set most of the height.
+The cell is 45.32 um wide between the rail ends and 78.34 um high from the bottom of the capacitors to the top of the vdd rail. signoff reports a GDS extent of 3576.8 um2. The two 20 x 20 um capacitors side by side set the width, and the rows are at most 22 um wide. The bias and load rows, with their 16 um fingers, set most of the height.
 
 ## Verification
 
-Run from the repository root with the current design/sizes.tcl and cells/gm_unit.spice:
+The figures below come from these commands, run on the tree of the commit that changes this note:
 
     make build/gds/gm_unit.gds
-    signoff run signoff/modulator.toml --only drc,lvs,pex -v
+    signoff run signoff/modulator.toml -j 6
     signoff extract signoff/modulator.toml gm_unit
 
 | check | result |
 |---|---|
 | drc | pass, no violation |
-| lvs | pass, 30 devices and 8 ports match |
-| pex | pass, 374.6 fF and 0 resistors of wiring |
+| lvs | pass, 36 devices and 8 ports match |
+| pex | pass, 384.8 fF and 0 resistors of wiring |
 
-The extracted cell has 26 transistors (SFP and SFN as two fingers each), 8 resistor segments, which LVS merges to RSP and RSN, and 2 capacitors.
+The extracted cell has 26 transistors (SFP and SFN as two fingers each), 8 resistor segments and 2 capacitors, and the schematic has the same segments.
 
 In the extraction (build/extracted/gm_unit.spice) the signal nets carry in total:
 
@@ -83,16 +83,15 @@ In the extraction (build/extracted/gm_unit.spice) the signal nets carry in total
 |---|---|
 | gp, gn | 54.43, 54.27 |
 | inp, inn | 50.81, 50.55 |
-| outn, outp | 6.83, 7.69 |
+| outn, outp | 7.02, 7.93 |
 | fn, fp | 6.09, 6.16 |
-| ln, lp | 5.00, 5.08 |
+| ln, lp | 5.41, 5.48 |
 
-The largest terms are 137.4 fF between vdd and vss, most of it the n-well, and 38.4 fF from gp to inp and from gn to inn, which lie in parallel with the bypass capacitors.
+The largest terms are 145.0 fF between vdd and vss, most of it the n-well, and 38.4 fF from gp to inp and from gn to inn, which lie in parallel with the bypass capacitors.
 
 ## Open points
 
-- Each resistor segment carries the model's contact resistance of 590 ohm. With four segments RSP and RSN gain 1.77 kohm, 2.0 % over the schematic's 89.6 kohm, and the level shift grows by the same fraction. The schematic could carry the four segments, or the shift current could be trimmed in design/sizes.tcl.
-- outp carries 0.86 fF more than outn. The vbp track from BP to its column runs over the outp half of the load row's strip channel (1.48 fF from outp to vbp against 0.59 fF from outn), and BP's vdd strip stands beside QP (2.41 fF from outp to vdd against 1.83 fF).
+- outp carries 0.91 fF more than outn. The vbp track from BP to its column runs over the outp half of the load row's strip channel (1.48 fF from outp to vbp against 0.59 fF from outn), and BP's vdd strip stands beside QP (2.41 fF from outp to vdd against 1.83 fF).
 - fn couples 1.31 fF to pr and fp 1.50 fF to vbn, through the tracks of MP and PV over the core row. The totals of fn and fp differ by 0.07 fF.
 - The lower halves of the 8 um mirrors in the bias row and the space under BP in the load row are empty. The 16 um fingers of SSP, SSN, QP and QN set the height of those rows.
 - Antenna rules are not run by signoff for this cell.
