@@ -1,6 +1,6 @@
 * Study variant of gm_unit: the transconductance is tuned by steering part of
 * the folded current to vdd (DP, DN) instead of by the level shift, which stays
-* on ib. Not a cell of the stage; see doc/gm_unit.md, Tuning.
+* on ib. Not a cell of the stage; see the unit transconductor note, Tuning.
 .subckt gm_unit inp inn outp outn ib it vdd vss
 * bias
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2

@@ -8,7 +8,7 @@ The Gm-C integrator and the summing node are built from parallel copies of one u
 - **Folded output.** The core drains sit at about 0.6 V, which gives the core 1 V or more of drain-source voltage at every corner. The outputs are the drains of the n cascodes KP and KN, loaded by the p mirrors LP and LN (17.5 uA) with the lvt cascodes QP and QN.
 - **Bias.** Pin ib (2 uA) biases the loads, PF and the two cascode gates. Pin it (2 uA) sets the shift only, so that a replica loop can tune the transconductance without moving the other bias points.
 
-The schematic is cells/gm_unit.spice, written by `bin/tafso netlist gm_unit` from design/sizes.tcl (section UNIT TRANSCONDUCTOR), and the operating currents and levels are in design/bias.tcl. The layout is described in doc/gm_unit_layout.md.
+The schematic is cells/gm_unit.spice, written by `bin/tafso netlist gm_unit` from design/sizes.tcl (section UNIT TRANSCONDUCTOR), and the operating currents and levels are in design/bias.tcl. The layout is described in the unit transconductor layout note.
 
 ## Ports
 
@@ -89,7 +89,7 @@ The steering holds the HD3 at tt and ss, but at ff the core carries 1.7 times th
 
 ## Prediction
 
-`bin/tafso predict` gives the unit's Gm at the sizing bias from the corner's tables (doc/gmid.md). The shift current is it times the width ratio of SSP to MT, the resistance comes from the resistor table of the corner, the core's source-gate voltage is vdd less the shifted input common mode, and Gm is (gm/ID) ID of the core from the pfet_01v8_lvt table at that voltage, with VSD taken as vdd less 0.6 V (design/bias.tcl). The resistance is four times that of one 20 um segment from the resistor table of the corner, as the resistors are drawn. The output conductance of the shift sink in series with the resistor divides the signal by 1 + R gds before it reaches the core gate (0.96 at every corner), and gds comes from the nfet_01v8 table of 2 um fingers at the sink's current density, since the 16 um sink lies in a width bin without a table. The prediction leaves out the 1 % of the signal current that the sinks and the core's own drain conductance take at the folding node.
+`bin/tafso predict` gives the unit's Gm at the sizing bias from the corner's tables (gm/ID tables note). The shift current is it times the width ratio of SSP to MT, the resistance comes from the resistor table of the corner, the core's source-gate voltage is vdd less the shifted input common mode, and Gm is (gm/ID) ID of the core from the pfet_01v8_lvt table at that voltage, with VSD taken as vdd less 0.6 V (design/bias.tcl). The resistance is four times that of one 20 um segment from the resistor table of the corner, as the resistors are drawn. The output conductance of the shift sink in series with the resistor divides the signal by 1 + R gds before it reaches the core gate (0.96 at every corner), and gds comes from the nfet_01v8 table of 2 um fingers at the sink's current density, since the 16 um sink lies in a width bin without a table. The prediction leaves out the 1 % of the signal current that the sinks and the core's own drain conductance take at the folding node.
 
 The gm_model bench (`tclsh benches/model.tcl gm`, a command bench of signoff/modulator.toml) runs the prediction for the corner and measures the extracted cell at 1 kHz with the deck that lib/tafso/modelbench.tcl writes, both outputs held at 0.565 vdd and both bias pins fed with the sizing's currents. The sign-off run `signoff run signoff/modulator.toml -j 6` on the tree of the commit that last changes this note gave:
 

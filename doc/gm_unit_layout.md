@@ -1,6 +1,6 @@
 # Unit transconductor layout
 
-The unit transconductor is drawn by layout/gm_unit.tcl from the sizes in design/sizes.tcl (section UNIT TRANSCONDUCTOR), with the shared procedures in layout/draw.tcl (doc/layout.md, doc/ota_layout.md). Every transistor, resistor and capacitor comes from the kit's generators. The script writes build/gds/gm_unit.gds and leaves build/mag/gm_unit.mag beside the generated cells. It is built from the repository root with
+The unit transconductor is drawn by layout/gm_unit.tcl from the sizes in design/sizes.tcl (section UNIT TRANSCONDUCTOR), with the shared procedures in layout/draw.tcl (layout note, OTA layout note). Every transistor, resistor and capacitor comes from the kit's generators. The script writes build/gds/gm_unit.gds and leaves build/mag/gm_unit.mag beside the generated cells. It is built from the repository root with
 
     make build/gds/gm_unit.gds
 

@@ -164,13 +164,13 @@ A factor of 2 in gain is 6 dB and a swapped sign moves a margin by 180 degrees, 
 
 ## Gain-bandwidth model
 
-`bin/tafso predict` gives the OTA's gain-bandwidth at each corner as gm / (2 pi C) from the corner's tables (doc/gmid.md).
+`bin/tafso predict` gives the OTA's gain-bandwidth at each corner as gm / (2 pi C) from the corner's tables (gm/ID tables note).
 
 - The tail current is read from the table of the 25 um tail fingers at the bias diode's gate-source voltage, which comes from the table of the 2.5 um diode, and at the tail's own drain voltage. The two lie in different width bins, and the width ratio of 80 would give 800 uA where the tables and the cell give 877 uA at tt.
 - The pair's gm is (gm/ID) ID from the nfet_01v8_lvt table at half the tail current, with its source one gate-source voltage under the 0.9 V input common mode (solved with the tail current by fixed point) and its drain at the gate-source voltage of the n booster, whose own drain is taken as 0.9 V.
 - C is the 2.5 pF load of each output, CCP or CCN at the corner (2.0 fF/um2 and 0.15 fF/um of perimeter at tt, times 1.128 at ss and 0.880 at ff, read from the kit's MIM model at 1 MHz) and 0.34 pF for the cell's own output capacitance, the figure of the `cout` run at tt, 27 C.
 
-The gbw_model bench (`tclsh benches/model.tcl gbw`) measures the extracted cell in open loop with that load, the inputs held at 0.9 V for DC through 1 GH inductors and an ideal level shift, and reads the gain-bandwidth as |A| f at 10 MHz. On the schematic at tt, |A| f stays within 0.05 % of 425.3 MHz from 1 to 100 MHz, so the frequency does not matter. The sign-off run `signoff run signoff/modulator.toml -j 6` on the tree of the commit that last changes the unit transconductor note (doc/gm_unit.md) gave:
+The gbw_model bench (`tclsh benches/model.tcl gbw`) measures the extracted cell in open loop with that load, the inputs held at 0.9 V for DC through 1 GH inductors and an ideal level shift, and reads the gain-bandwidth as |A| f at 10 MHz. On the schematic at tt, |A| f stays within 0.05 % of 425.3 MHz from 1 to 100 MHz, so the frequency does not matter. The sign-off run `signoff run signoff/modulator.toml -j 6` on the tree of the commit that last changes the unit transconductor note gave:
 
 | corner | predicted (MHz) | measured (MHz) | error_pct |
 |---|---|---|---|
