@@ -145,7 +145,7 @@ test model-predict-unknown-corner {tafso predict at a corner the tables lack fai
 # SECOND CALCULATION
 # numpy interpolates the same table entries on its own and forms gm = (gm/ID) x ID
 # with the shift sink's divider 1 / (1 + R gds), and GBW = gm / (2 pi C) with C
-# added up by hand.
+# summed from its stated parts.
 test model-checker {numpy agrees with tafso predict on the unit Gm and the OTA GBW at tt} -body {
     set unit [::tafso::predict::gm_unit tt]
     set ota [::tafso::predict::ota_gbw tt]

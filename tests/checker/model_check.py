@@ -7,8 +7,9 @@ from scipy.interpolate import RegularGridInterpolator
 
 RELATIVE = 0.005
 
-# GBW by hand: C1 with the Gm-unit inputs and wiring, the 16 x 16 um MIM at
-# 2.0 fF/um2 and 0.15 fF/um of perimeter, and 0.34 pF of the OTA's own
+# GBW = gm / (2 pi C), with C summed from its parts: C1 with the Gm-unit inputs
+# and wiring, the 16 x 16 um MIM at 2.0 fF/um2 and 0.15 fF/um of perimeter, and
+# 0.34 pF of the OTA's own
 LOAD = 2.5e-12 + (2.0e-15 * 16 * 16 + 0.15e-15 * 64) + 0.34e-12
 
 

@@ -58,10 +58,10 @@ The OTA has 83 transistors and two pair dummies in its extracted netlist, agains
 
 ## Model benches and the unit transconductor
 
-gm_model and gbw_model are command benches with no transient. Each corner runs one operating point and one AC point of the extracted cell (the unit at 1 kHz, the OTA at 10 MHz) after tafso's prediction. Rerun by hand in the run folders of `signoff run signoff/modulator.toml -j 8`, one gm_model run took 0.8 s and one gbw_model run 1.7 s of CPU, model reading included, so the six runs add about 8 CPU-seconds. A whole sign-off (`signoff run signoff/modulator.toml -j 6`, with other runs on the machine) took 344 s of wall time and 29 CPU-minutes, most of it the 90 comparator_offset runs as before.
+gm_model and gbw_model are command benches with no transient. Each corner runs one operating point and one AC point of the extracted cell (the unit at 1 kHz, the OTA at 10 MHz) after tafso's prediction. Run again from the run folders of `signoff run signoff/modulator.toml -j 8` with its SIGNOFF_ variables set and without its ngspice start-up file, one gm_model run took 0.8 s and one gbw_model run 1.7 s of CPU, model reading included, so the six runs add about 8 CPU-seconds. A whole sign-off (`signoff run signoff/modulator.toml -j 6`, with other runs on the machine) took 344 s of wall time and 29 CPU-minutes, most of it the 90 comparator_offset runs as before.
 
 The tests added with the unit take about 50 s of CPU: tests/gmid.test about 30 s, most of it three spot checks that load the kit through its library file, tests/model_bench.test about 10 s and tests/gm_unit_runner.test about 8 s. The mismatch runs of the unit (`tclsh benches/design/gm_unit.tcl -samples 30`, 90 runs) are a design study and do not run in CI.
 
-The clean-clone run of commit d24a975 (`bash .ci/run` with an empty HOME, 8 cores, while other simulations shared the machine) took 438 s in all: 7 s of installing, 105 s of tests and 326 s of sign-off.
+The clean-clone run of commit 4b6bcef (`bash .ci/run` with an empty HOME, 8 cores) took 412 s in all: 11 s of installing, 122 s of tests and 279 s of sign-off, against 401 s with the OTA alone.
 
 The unit's extracted netlist has 36 devices: 26 transistors, 8 resistor segments and 2 capacitors. The device budget of the plan gives integrator2, with all its units and its CMFB, 70 devices, which two units already fill. The number of units and a leaner unit (shared bias devices, longer resistor segments) must be settled with the integrator, and the stage's T measured then.

@@ -178,7 +178,7 @@ The gbw_model bench (`tclsh benches/model.tcl gbw`) measures the extracted cell 
 | ss | 342.9 | 347.6 | 1.35 |
 | ff | 538.8 | 541.5 | 0.49 |
 
-Both benches are tested in tests/model_bench.test, and tests/checker/model_check.py recomputes the tt figure from gm / (2 pi C) with C added up by hand.
+Both benches are tested in tests/model_bench.test, and tests/checker/model_check.py recomputes the tt figure as gm / (2 pi C), with C summed from the stated parts.
 
 ## Faults
 
