@@ -45,6 +45,7 @@ set template [read [set handle [open [file join $root benches design gm_unit_cha
 close $handle
 
 # JOBS
+# Every run folder gets the sign-off's ngspice settings, as the tables do.
 # With -samples, each corner runs that many mismatch draws of its _mm section
 # with fixed seeds 1 to N instead of one nominal run.
 set jobs {}
@@ -73,6 +74,9 @@ proc start {job} {
     }
     close $handle
     file copy -force [dict get $options -netlist] [file join $folder netlist.spice]
+    set handle [open [file join $folder .spiceinit] w]
+    puts -nonewline $handle $::tafso::gmid::spiceinit
+    close $handle
     set deck [string map [list ib=2u ib=[dict get $options -ib] it=2u it=[dict get $options -it]] $template]
     set handle [open [file join $folder deck.sp] w]
     puts -nonewline $handle $deck

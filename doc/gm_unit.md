@@ -28,29 +28,29 @@ The table gives the extracted cell (build/extracted/gm_unit.spice from `signoff 
 
     tclsh benches/design/gm_unit.tcl -netlist build/extracted/gm_unit.spice
 
-which runs benches/design/gm_unit_char.sp at each sign-off corner: an operating point, Gm and the output resistance at 1 kHz, Gm from 1 kHz to 2 GHz, and a 1 MHz differential sine at four amplitudes with ngspice's Fourier analysis of the difference of the output currents (1 ns step, 2 us after 1 us of settling).
+which runs benches/design/gm_unit_char.sp at each sign-off corner with the sign-off's ngspice settings: an operating point, Gm and the output resistance at 1 kHz, Gm from 1 kHz to 2 GHz, and a 1 MHz differential sine at four amplitudes with ngspice's Fourier analysis of the difference of the output currents (1 ns step, 2 us after 1 us of settling).
 
 | corner | Gm (uA/V) | DC gain (dB) | supply (uA) | HD3 at 0.1 V (dB) | at 0.2 V | at 0.25 V | at 0.3 V |
 |---|---|---|---|---|---|---|---|
-| tt | 52.4 | 57.7 | 85.7 | -119.0 | -95.7 | -86.2 | -78.7 |
-| ss | 40.5 | 51.8 | 77.1 | -84.4 | -71.7 | -67.4 | -63.7 |
-| ff | 69.6 | 61.2 | 94.4 | -82.4 | -71.7 | -69.3 | -68.9 |
+| tt | 52.6 | 57.7 | 85.8 | -114.7 | -97.4 | -86.9 | -79.0 |
+| ss | 40.6 | 51.9 | 77.2 | -84.6 | -71.9 | -67.5 | -63.8 |
+| ff | 69.8 | 61.0 | 94.6 | -82.4 | -71.8 | -69.5 | -69.5 |
 
-Amplitudes are differential peaks. The DC gain is Gm times the output resistance of one side (14.6, 9.7 and 16.5 Mohm). The schematic, which carries the resistors in the same four segments, gives the same Gm and DC gain and -77.8, -63.4 and -69.7 dB of HD3 at 0.3 V, within 1 dB of the extracted cell.
+Amplitudes are differential peaks. The DC gain is Gm times the output resistance of one side (14.6, 9.6 and 16.1 Mohm). The schematic, which carries the resistors in the same four segments, gives the same Gm and DC gain within 0.1 dB and -78.1, -63.5 and -70.4 dB of HD3 at 0.3 V, within 1 dB of the extracted cell.
 
 ### Frequency response
 
 | corner | Gm at 64 MHz over Gm at 1 kHz | phase at 64 MHz (deg) | Gm from 1 to 500 MHz over Gm at 1 kHz |
 |---|---|---|---|
-| tt | 0.954 | -7.2 | 0.952 to 1.072 |
-| ss | 0.966 | -8.9 | 0.962 to 1.153 |
+| tt | 0.954 | -7.2 | 0.952 to 1.071 |
+| ss | 0.966 | -8.9 | 0.962 to 1.151 |
 | ff | 0.945 | -5.7 | 0.944 to 1.012 |
 
 The dip of about 5 % from a few MHz upward is the divider of the bypass capacitor and the capacitance from the core gate to ground, which the gates of the core and replica and the drain of the shift sink make up. With 12 x 12 um capacitors the schematic dipped to 0.88, which is why the capacitors are 20 x 20 um. The phase at 64 MHz comes from the folding node and is about 0.3 ns of delay. The loop synthesis must carry both.
 
 ### Common mode
 
-The outputs carry -1.2, 0.5 and -2.6 uA of common-mode current at tt, ss and ff (the sum of both, positive out of the cell), from the replica's width bin and the mismatch between the n and p mirrors. The CMFB of the integrator takes it up.
+The outputs carry -1.1, 0.5 and -2.4 uA of common-mode current at tt, ss and ff (the sum of both, positive out of the cell), from the replica's width bin and the mismatch between the n and p mirrors. The CMFB of the integrator takes it up.
 
 ### Mismatch
 
@@ -58,11 +58,11 @@ The outputs carry -1.2, 0.5 and -2.6 uA of common-mode current at tt, ss and ff 
 
 | corner | Gm mean (uA/V) | sigma(Gm)/Gm | input offset sigma (mV) | HD3 at 0.3 V, mean and worst (dB) | HD2 at 0.3 V, worst (dB) | output common-mode current, worst (uA) |
 |---|---|---|---|---|---|---|
-| tt | 52.50 | 1.41 % | 14.3 | -77.2, -66.5 | -59.7 | -3.6 |
-| ss | 40.51 | 1.32 % | 15.4 | -63.3, -60.0 | -61.8 | 2.7 |
-| ff | 69.71 | 1.60 % | 13.3 | -71.7, -63.0 | -60.9 | -5.7 |
+| tt | 52.37 | 1.48 % | 11.8 | -82.0, -69.8 | -64.4 | -2.7 |
+| ss | 40.43 | 1.36 % | 12.8 | -64.0, -61.6 | -64.3 | 2.4 |
+| ff | 69.52 | 1.70 % | 11.0 | -70.0, -63.4 | -63.5 | -4.5 |
 
-Every sample meets -57 dB of HD3 at the sizing bias. With 15 uA loads (p_load at 15 um and p_fix at 7.5 um, the same run at ff) two of the 30 samples fell to -55.2 dB, because the cascodes, which carry the load current less the difference current, ran close to empty at the signal peaks, so the loads carry 17.5 uA. The offset comes mostly from the loads and the sinks, whose current error reaches the output whole, and it sits behind the first integrator's gain in the loop.
+Every sample meets -57 dB of HD3 at the sizing bias. With 15 uA loads (p_load at 15 um and p_fix at 7.5 um, the same run at ff without the sign-off's ngspice settings) two of the 30 samples fell to -55.2 dB, because the cascodes, which carry the load current less the difference current, ran close to empty at the signal peaks, so the loads carry 17.5 uA. The offset comes mostly from the loads and the sinks, whose current error reaches the output whole, and it sits behind the first integrator's gain in the loop.
 
 ## Tuning
 
@@ -70,9 +70,9 @@ A replica loop will set it so that Gm is 50 uA/V at every corner. The schematic 
 
 | corner | it | Gm (uA/V) | HD3 at 0.3 V (dB) | supply (uA) |
 |---|---|---|---|---|
-| tt | 1.9 uA | 50.8 | -81.0 | 83.3 |
-| ss | 2.8 uA | 49.9 | -49.9 | 95.2 |
-| ff | 1.1 uA | 50.9 | -51.3 | 73.0 |
+| tt | 1.9 uA | 50.9 | -80.4 | 83.4 |
+| ss | 2.8 uA | 50.1 | -49.9 | 95.3 |
+| ff | 1.1 uA | 51.1 | -51.2 | 73.1 |
 
 Gm follows the core overdrive, so covering the mobility spread of the corners moves the overdrive by about a quarter either way, and the cancellation of the cubic term holds only within about 0.1 V of gate voltage around its best point. Tuned to 50 uA/V, the unit therefore misses the -57 dB target at ss and ff. This stands on the pending list as tafso:gm_unit:tuned_linearity, to be settled with the replica loop of the bias cell.
 
@@ -81,9 +81,9 @@ We tried one tuning that leaves the core's overdrive alone. benches/design/gm_un
 | corner | it | Gm (uA/V) | HD3 at 0.3 V (dB) | DC gain (dB) | phase at 64 MHz (deg) |
 |---|---|---|---|---|---|
 | tt | 1.7 uA | 45.2 | -71.1 | 38.9 | -14.6 |
-| ss | 1.0 uA | 47.8 | -68.6 | 42.8 | -15.9 |
-| ff | 1.7 uA | 59.8 | -57.3 | 41.2 | -13.0 |
-| ff | 2.0 uA | 42.9 | -48.6 | 37.9 | -13.9 |
+| ss | 1.0 uA | 47.9 | -68.5 | 42.8 | -15.9 |
+| ff | 1.7 uA | 59.7 | -57.0 | 41.1 | -13.0 |
+| ff | 2.0 uA | 42.9 | -48.5 | 37.7 | -13.9 |
 
 The steering holds the HD3 at tt and ss, but at ff the core carries 1.7 times the signal current of the tuned output, and the steered pair, in moderate inversion, divides it unevenly, so 50 uA/V lands near -53 dB. The dump devices also sit at the folding node as a low impedance, which takes the DC gain under 50 dB and doubles the phase at 64 MHz. The variant is therefore kept as a study and not as the cell.
 
