@@ -103,9 +103,11 @@ First review
      - About 18,000 full-stage periods at about 14 CPU-minutes per 1088 periods is about 4 CPU-hours.
      - Count periods, measure CPU per period on a stand-in, MSA as a three-step bisection, runs in
        parallel, print nproc and stage times.
-     - doc/ci_budget.md: seven extracted comparators took 0.78 s of CPU per period (343 transistors),
-       which puts the 18,240 periods of a full-stage CI at 6.6 to 9.2 CPU-hours, over the 60 minutes
-       on 8 cores. Still open. CI prints nproc and stage times.
+     - CI budget note: the plan's count of 8.4 T and 47 CPU-minutes of fixed work, the settings
+       study, and the stand-in under the stage settings (235.7 iterations and 0.56 s of CPU a period
+       for seven extracted comparators), which puts a 550-device stage at 11.8 to 16.5 CPU-minutes a
+       run against 7.5 on 2 cores. Still open. CI prints nproc and stage times. Pending:
+       tafso:ci_budget.
 
 Second review
 -------------
@@ -163,3 +165,68 @@ of case 2 is built.
        result against the ideal loop's) to each mismatch sample before it computes the SNDR. The 58 dB
        limit stays.
      - Not built yet. Pending: tafso:review:mismatch_with_stage_error.
+
+Review of the CI-budget change
+------------------------------
+
+One pass on the change that set the simulation budget of the stage, by reading and arithmetic. Each
+finding was fixed in the plan, and no limit was eased. The settings study of the simulation-settings
+issue answers the second finding for the parts that exist. The rest wait for their blocks and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 26 18
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - A 160-sample wake run cannot register the ten-fold bias fault
+     - high
+     - Bias ready at 170 ns at ss becomes 1.70 us (sample 109) with the fault. The final window of
+       samples 96 to 159 then holds 13 mid codes, the quarter-LSB check voids the run, and a void run
+       is no catch.
+     - 64 samples asleep and 256 after enable, final value from samples 192 to 255.
+     - Not built yet (wake bench, its slow-stream tests and the fault entry). Pending:
+       modulator:spec:enable_to_valid, tafso:fault:bias_cap_times_ten.
+   * - 2
+     - Step control proved by comparing closed-loop SNDRs
+     - high
+     - One flipped decision makes a new noise realisation. Two correct 1024-point runs differ by 1.6
+       to 2.5 dB rms, so a bound of 0.3 or 0.5 dB passes a 1 dB loss 15 to 20 % of the time.
+     - Open-loop proofs, sample by sample: the behavioural loop filter driven by the exact loop's code
+       stream, the stand-in's decisions against a 10 ps reference, and a replay into the extracted
+       stage at tt and ss.
+     - Built for the first two: benches/design/settings_study.tcl and the decision runs of
+       benches/budget (CI budget note, Simulation settings). The replay needs the stage. Pending:
+       tafso:review:settings_replay.
+   * - 3
+     - A one-corner fault row at the corner with the least margin
+     - medium
+     - With the clean stage at 57.5 dB at ss the ss row never passes, so a halved unit is never caught
+       there. With the clean stage at 59.5 dB a harmless patch fails one run in five by scatter.
+     - The halved unit at tt. The quartered pair only at a corner where the mean loss over four start
+       phases exceeds the clean margin by about three scatter deviations, otherwise a listed miss.
+     - Not built yet (the SNDR fault entries). Pending: tafso:fault:dac_unit_halved,
+       tafso:fault:ota_pair_quartered_sndr.
+   * - 4
+     - Budget arithmetic
+     - medium
+     - The device table summed to 540, not 520. The quantizer row could not hold seven comparators of
+       31 devices with its ladder and gate. Fault rebuilds, the model reading of fault runs and the
+       wake lead-in were missing.
+     - Device table of 550, 8.4 T, 47 CPU-minutes of fixed work, a 2-core bar of T at most 7.5
+       CPU-minutes.
+     - The CI budget note gives the table, the stand-in under the chosen settings and one timed fault
+       rebuild. The first full-stage T waits for the stage. Pending: tafso:ci_budget.
+   * - 5
+     - The msa ramp prints the detector's limit
+     - medium
+     - At a DC input of 0.982 FS the mean code is 6.94, so a healthy loop shows 16-sample runs at the end
+       code and any loop prints -0.44 to 0 dBFS.
+     - Overload read from the states (quantizer input half a step past the last threshold, x1 or x2
+       past their range), confirmed by a held DC run, with a numpy check of the script.
+     - Not built yet (msa bench and its tests). Pending: tafso:spec:msa.

@@ -1,9 +1,10 @@
 CI budget stand-in: seven comparators at 64 MHz, one ngspice thread
-* Filled in by benches/budget/run.tcl.
+* Filled in by ::tafso::budget::deck for benches/budget/run.tcl and decisions.tcl.
 .lib @LIB@ @CORNER@
 .include @NETLIST@
 .param vdd=@VDD@ tclk=15.625n
 .temp 27
+@OPTIONS@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -48,17 +49,15 @@ cq6 q6 0 5f
 
 .control
 set num_threads=1
-save q0 q1 q2 q3 q4 q5 q6 clk
-tran @TSTEP@ @TSTOP@
+save clk q0 q1 q2 q3 q4 q5 q6
+save x0.sn x0.sp x1.sn x1.sp x2.sn x2.sp x3.sn x3.sp x4.sn x4.sp x5.sn x5.sp x6.sn x6.sp
+@TRAN@
 rusage everything
 
-* Every output must toggle, or the timing is of a dead circuit.
-meas tran edge0 when v(q0)=0.9 rise=2
-meas tran edge1 when v(q1)=0.9 rise=2
-meas tran edge2 when v(q2)=0.9 rise=2
-meas tran edge3 when v(q3)=0.9 rise=2
-meas tran edge4 when v(q4)=0.9 rise=2
-meas tran edge5 when v(q5)=0.9 rise=2
-meas tran edge6 when v(q6)=0.9 rise=2
+* The timing run measures a second rising edge on every q, or the timing is of
+* a dead circuit. The decisions run is too short for that and writes the
+* waveforms instead, from which every decision is checked.
+@MEASURE@
+@WRITE@
 .endc
 .end

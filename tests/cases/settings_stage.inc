@@ -1,0 +1,2 @@
+.options klu bypass=1 trtol=7
+.csparam stage_steps=20

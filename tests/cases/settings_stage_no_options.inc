@@ -1,0 +1,1 @@
+.csparam stage_steps=20

@@ -1,0 +1,1 @@
+.options sparse bypass=1 trtol=7

@@ -1,0 +1,3 @@
+.options klu
+.options bypass=1
+.csparam stage_steps=20

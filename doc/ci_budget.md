@@ -1,46 +1,126 @@
 # CI budget
 
-CI must end within 60 minutes, and the transient benches of the full stage will take most of that. We count their work in clock periods and measure the CPU time per period on a stand-in, so that every issue that adds a transient bench can see what it costs before the stage exists.
+CI must end within 60 minutes, and the transient benches of the full stage will take most of that. We count their work in T, one 1088-period run of the extracted stage on one ngspice thread, and we measure the CPU time per period on a stand-in, so that every issue that adds a transient bench can see what it costs before the stage exists.
+
+## Budget of the stage
+
+The plan (architecture, CI budget) counts the stage's transient work as follows.
+
+| bench | points | periods each | T |
+|---|---|---|---|
+| sndr | tt, ss, ff | 1088 | 3.0 |
+| SNDR faults (quartered OTA pair, halved DAC unit) | one corner each | 1088 | 2.0 |
+| wake | tt, ss, ff, +0.5 and -0.5 FS in one deck | 2 x (64 asleep + 256 awake) | 1.5 |
+| wake fault (bias capacitance times ten) | one corner | 2 x (64 + 256) | 0.5 |
+| msa | tt, ss, ff | at most 512 | 1.4 |
+| total | | | 8.4 |
+
+The fixed work is about 47 CPU-minutes: the comparator_offset and dac_mismatch rows (90 runs each), powerdown and ota_loop (9 runs each), gm_model and gbw_model, DRC, LVS and extraction of every cell, the tests, and for each fault a copy of the project, its rebuild, a new extraction and the model reading of its runs. Of that, we have measured:
+
+| part | CPU | run |
+|---|---|---|
+| comparator_offset, 90 runs | 26 min | comparator offset note, Cost |
+| ota_loop, 9 AC runs | 1.5 min | OTA loop bench, below |
+| gm_model and gbw_model, 6 runs | 8 s | model benches, below |
+| one fault's copy, rebuild of every cell and extraction of the comparator | 11 s (copy 0.04 s, `make cells layout` 7.3 s, `signoff extract` of the comparator 3.2 s) | a copy of the working tree (git ls-files), `patch -p1 < tests/faults/ota_pair_quartered.patch`, each step under /usr/bin/time, 2026-12-21 |
+| extraction of the OTA and the unit in the same copy | 11.8 s | the same |
+
+So a fault's rebuild with all three cells re-extracted costs about 23 CPU-seconds, small against the 7 s of model reading in each of its runs.
+
+With about 110 CPU-minutes in an hour on 2 cores, the stage fits when 47 + 8.4 T is at most 110, so T must be at most 7.5 CPU-minutes (0.41 s a period). On 8 cores the CPU is not the limit (47 + 8.4 T within 480 CPU-minutes holds up to T = 51). There the longest chain is the tests (about 2 minutes), one sndr run of T, a fault's rebuild and its run of T, so 60 minutes hold for T up to about 28 CPU-minutes, and the plan's 30-minute target for T up to about 13.
+
+| cell | devices in the budget | extracted today |
+|---|---|---|
+| quantizer (7 comparators of at most 31, one clock gate, ladder) | 230 | comparator 49 (47 and two pair dummies), 343 for seven |
+| eld_latch | 60 | not drawn |
+| dac (DAC1 and DAC2) | 90 | not drawn |
+| ota with boosters and CMFB | 50 | 85 (83 and two pair dummies) |
+| integrator2 (gm units, CMFB) | 70 | 36 for one unit |
+| bias with replica loop and ready detector | 30 | not drawn |
+| top (clock gating, outputs) | 20 | not drawn |
+| total | 550 | |
+
+## Simulation settings
+
+Every transient bench of the stage includes benches/stage_settings.inc. It sets the solver and tolerances with `.options sparse bypass=1 trtol=7` and leaves the step uncapped (`stage_steps` 0), so a deck gives TMAX equal to its stop time. Runners outside the sign-off read the same file through `::tafso::settings::stage`. The settings are not in the `[spice]` options of the sign-off configuration, because those reach every deck, and KLU with bypass=1 breaks the AC benches (below).
+
+We chose the cheapest setting that passed three proofs, run for every combination of step cap (Ts/100, Ts/20, none), trtol (7, the default, and 1), solver (Sparse, KLU) and bypass (0, the default, and 1).
+
+### Open-loop integrators
+
+The behavioural loop filter (SNDR and behavioural loop note) is driven open-loop in ngspice by the code stream of the exact numpy loop, a bin-7 tone at -3 dBFS over 1088 periods, and its sampled quantizer input is compared with numpy's at every sample. A setting passes when the rms difference is within 1 % of an LSB. Run: `tclsh benches/design/settings_study.tcl`, build/design/settings_study/summary.txt.
+
+| step cap | rms against numpy | worst | time points a period | iterations a period |
+|---|---|---|---|---|
+| 10 ps, trtol=1 (reference) | 0.000 % | 0.000 % | 1590 | 3180 |
+| Ts/100 | 0.001 % | 0.002 % | 133.8 | 267.6 |
+| Ts/20 | 0.019 % | 0.038 % | 59.6 | 119.1 |
+| none | 0.198 % | 0.511 % | 47.3 | 94.7 |
+
+The filter holds only ideal elements, so trtol, KLU and bypass left every figure of a cap unchanged. Every setting also passes against the reference run, within the same figures, so the open filter accumulates no error that numpy would not show. With a step cap the closed behavioural loop in ngspice decided all 1088 codes as the exact loop did (67.521 dB). Without a cap it decided some codes otherwise and read 68.568 dB. That is a new noise realisation and proves nothing either way, as the review of the CI-budget change (finding 2) says of closed-loop SNDR.
+
+### Operating point
+
+Every run started from the DC operating point (no uic), and ::tafso::settings::op_check failed any log without an initial transient solution or with ngspice's fallback to a transient operating point, a singular matrix or failed stepping. All 50 runs of the behavioural decks and all 25 stand-in runs converged. A converged operating point can still be wrong, so the study also solves the operating point of the extracted OTA (in its unity-gain network), unit transconductor and comparator together under each solver and bypass, and compares every node with Sparse without bypass.
+
+| solver and bypass | worst node difference |
+|---|---|
+| Sparse, bypass=1 | 0.5 uV |
+| KLU, bypass=0 | 1.7 uV |
+| KLU, bypass=1 | 1.7 V (comparator node fn) |
+
+KLU with bypass=1 converges to a wrong operating point. Run as the sign-off's `[spice]` options (`klu bypass=1 trtol=7`, `signoff run signoff/modulator.toml -j 3`), it also moved the OTA's bias node ibp by 1.24 V, the ota_loop bench read the integrator network's loop gain at -11.5 dB at 1 MHz and failed at all nine points, and gbw_model read an error of 9424 % at ss. Either option alone gave the right figures. tests/settings_op.test repeats the operating-point comparison on freshly extracted cells.
+
+### Stand-in decisions
+
+The stand-in (seven extracted comparators of commit eb738c5, slow sines across their thresholds) ran 128 periods at tt under each setting and under the reference, capped at 10 ps with trtol=1, Sparse and no bypass. A decision is the side of the StrongARM latch (sn or sp) that is high at the falling clock edge, and its delay runs from the rising clock edge to that side's rise through vdd/2. A setting passes when all 7 x 128 decisions agree with the reference. The delay error is given at the 21 decisions nearest the trip (three per comparator, inputs of 33 to 1500 uV). Run: `tclsh benches/budget/decisions.tcl`, build/budget/decisions/summary.txt. CPU times were taken with five runs sharing the machine and compare only with each other.
+
+| setting | decisions differing | near-trip delay error, worst and rms | time points | iterations | CPU a period |
+|---|---|---|---|---|---|
+| reference | | | 1574 | 4208 | 13.31 s |
+| Ts/100, trtol 7, Sparse | 0 | -67 ps, 32 ps | 129.3 | 439.9 | 1.296 s |
+| Ts/100, trtol 7, Sparse, bypass | 0 | -58 ps, 33 ps | 129.3 | 440.6 | 1.195 s |
+| Ts/100, trtol 7, KLU | 0 | -67 ps, 32 ps | 129.3 | 440.3 | 1.067 s |
+| Ts/100, trtol 1, Sparse | 0 | -11 ps, 7 ps | 175.4 | 570.3 | 1.619 s |
+| Ts/20, trtol 7, Sparse | 0 | -88 ps, 42 ps | 64.8 | 255.9 | 0.859 s |
+| Ts/20, trtol 7, Sparse, bypass | 0 | -98 ps, 43 ps | 64.8 | 256.9 | 0.788 s |
+| Ts/20, trtol 7, KLU | 2 | -88 ps, 43 ps | 64.9 | 256.2 | 0.698 s |
+| Ts/20, trtol 1, Sparse | 0 | -10 ps, 7 ps | 114.4 | 398.3 | 1.471 s |
+| none, trtol 7, Sparse | 0 | -88 ps, 45 ps | 57.7 | 237.3 | 0.791 s |
+| none, trtol 7, Sparse, bypass (chosen) | 0 | -108 ps, 49 ps | 57.6 | 237.8 | 0.719 s |
+| none, trtol 7, KLU | 1 | -168 ps, 60 ps | 57.7 | 237.3 | 0.672 s |
+| none, trtol 1, Sparse | 0 | -10 ps, 7 ps | 108.8 | 394.0 | 1.442 s |
+
+Every Sparse setting made all 896 decisions. Seven of the eight KLU settings at Ts/20 or without a cap missed one or two, always in period 0 of x0 or x6. KLU's DC solution put those two SR latches at their metastable point (q = qb = 0.81 V), which op_check accepts. From period 1 on every setting agreed. trtol=1 keeps the delay within about 11 ps of the reference near the trip, and the default lets it run 57 to 108 ps short, but the stage latches every code half a period after sampling, so only a flipped decision would matter there.
+
+### Choice
+
+No step cap, trtol 7, Sparse and bypass=1 is the cheapest setting that passes all three proofs: 57.6 time points, 237.8 iterations and 0.72 s a period on the stand-in in the grid, against 129.3, 439.9 and 1.30 s for the settings used so far. Failing settings:
+
+- KLU with bypass=1, at every cap and trtol: wrong operating point (1.7 V).
+- KLU without bypass at Ts/20 or no cap: one or two decisions of period 0 differ, from a metastable latch at the operating point.
+
+Without a cap the integrators have the least margin: 0.198 % of an LSB rms and 0.511 % worst against the 1 % bar, where Ts/20 gives 0.019 % for 8 % more iterations. The replay of a recorded code stream into the extracted stage (stage issue) holds the CI settings to 1 % of an LSB and 0.2 % of a unit's DAC1 charge against the reference. If it fails there, Ts/20 with Sparse and bypass=1 is the next cheapest setting that passed here, and benches/stage_settings.inc takes `stage_steps=20`.
 
 ## Stand-in
 
-The stand-in is seven extracted comparators clocked at 64 MHz, each driven by a slow sine (about 20 mV around the threshold at 311 to 397 kHz, so that every comparator toggles), with 5 fF on each q. It runs 1088 clock periods at tt on one ngspice thread, with a time step of Ts/100 (156 ps) as the largest step and ngspice's default tolerances.
+The stand-in is seven extracted comparators clocked at 64 MHz, each driven by a slow sine (about 20 mV around the threshold at 311 to 397 kHz, so that every comparator toggles), with 5 fF on each q. `make budget` runs it for 1088 periods at tt on one ngspice thread under the stage settings (benches/budget/run.tcl, parser in lib/tafso/budget.tcl, tests in tests/budget.test).
 
-    signoff extract signoff/modulator.toml comparator
-    tclsh benches/budget/run.tcl build/extracted/comparator.spice 1088
+| figure | settings used so far (Ts/100, trtol 7, Sparse) | stage settings |
+|---|---|---|
+| netlist | comparator of commit eb738c5, 49 devices | the same |
+| transistors | 343 | 343 |
+| time points a period | 129.2 | 57.8 |
+| iterations a period | 439.7 | 235.7 |
+| CPU a period | 1.027 s | 0.563 s |
+| CPU per transistor and iteration | 6.8 us | 7.0 us |
+| run | 1088 periods, `tclsh benches/budget/run.tcl build/extracted/comparator.spice 1088 cap100_trtol7_sparse_bypass0`, 2026-12-21, other jobs on the machine | 1088 periods, `tclsh benches/budget/run.tcl build/extracted/comparator.spice 1088`, 2026-12-21, test runs beside it for part of the time |
 
-run.tcl fills in benches/budget/seven_comparators.sp, runs it, checks that every output toggled and that the log holds exactly one analysis, and prints the figures. Its log parser is lib/tafso/budget.tcl, with tests in tests/budget.test.
-
-| figure | value |
-|---|---|
-| netlist | build/extracted/comparator.spice of commit a79dfab, 49 devices (47 and the two pair dummies) |
-| transistors | 343 |
-| periods | 1088 |
-| CPU time of the transient (ngspice's analysis time) | 848.5 s |
-| CPU time per period | 0.780 s |
-| time points per period | 129.2 |
-| CPU time per transistor and time point | 17.6 us |
-
-The second measurement is the process's own user time from `time`, 855.6 s for the same run, which is the analysis time plus about 7 s of reading the models. A first run on the schematic comparators (commit 7d396d6, 294 transistors, 128 periods) gave 0.670 s per period and 121 time points per period, or 18.8 us per transistor and time point, so the rate holds across netlists within 7 %.
+A first measurement (commit a79dfab, idle machine) gave 0.780 s a period with the old settings. The difference to 1.027 s is load on the machine, which is why the budget is kept in iterations and device counts.
 
 ## What it means for the stage
 
-The plan counts about 18,240 full-stage periods per CI: sndr at three corners (3 x 1088), its two faults (6 x 1088), wake and its fault (6 x 1024) and msa (3 x 768). At 17.6 us per transistor and time point and 129 time points per period, a period costs 2.27 ms per transistor.
-
-| stage size | CPU per period | one sndr run (1088 periods) | all 18,240 periods | on 8 cores | on 2 cores |
-|---|---|---|---|---|---|
-| 570 transistors (the plan's count) | 1.30 s | 24 min | 6.6 h | 49 min | 3.3 h |
-| 800 transistors | 1.82 s | 33 min | 9.2 h | 69 min | 4.6 h |
-
-The figures for the cores assume that the runs share the cores perfectly. The plan's 570 transistors is already optimistic: the seven comparators alone have 329 devices in the schematic and 343 with their dummies, so the stage will land nearer the second row once the OTA, the Gm units, the DAC, the latches and the bias are drawn. A single sndr run is one serial transient of 24 to 33 minutes, so no number of cores brings it under that.
-
-The comparator_offset bench also adds CPU time to every CI. Its 90 runs of about 17.5 s each take 26 CPU minutes (doc/comparator_offset.md, Cost). It uses trtol=1 to keep the latch decisions right, which costs 1.7 times the default. The stand-in uses the default trtol, so a full stage with trtol=1 would cost more than the table shows.
-
-The whole stage therefore does not fit 60 minutes on 8 cores, and it is far from fitting on 2. The levers, in the order we expect them to pay:
-
-- Fewer time points per period. The stand-in takes 129, against the 100 of the plan, because the regeneration edges force extra steps.
-- Fewer devices in each comparator. The pair is simulated finger by finger (16 devices and 2 dummies), and the logic has 22 devices, so a comparator with fewer, wider fingers and a leaner SR latch would cut the quantizer's share, which is more than half of the planned count.
-- Shorter records where the statistic allows it, and the msa bisection kept at three steps.
+At the stage settings the stand-in takes 235.7 iterations a period. A stage of 550 devices at that iteration count and 5 to 7 us per device and iteration costs 11.8 to 16.5 CPU-minutes a 1088-period run, against the 2-core bar of 7.5 and the 8-core bound of about 28. Two things will move that figure. The stage's integrators and DACs add steps at every DAC edge that the comparators alone do not have, and the lean comparator of the next issue takes the quantizer from 343 to at most 230 devices. The first full-stage run measures T, and until then the pending row tafso:ci_budget stays.
 
 ## Current CI
 
@@ -65,3 +145,16 @@ The tests added with the unit take about 50 s of CPU: tests/gmid.test about 30 s
 The clean-clone run of commit 4b6bcef (`bash .ci/run` with an empty HOME, 8 cores) took 412 s in all: 11 s of installing, 122 s of tests and 279 s of sign-off, against 401 s with the OTA alone.
 
 The unit's extracted netlist has 36 devices: 26 transistors, 8 resistor segments and 2 capacitors. The device budget of the plan gives integrator2, with all its units and its CMFB, 70 devices, which two units already fill. The number of units and a leaner unit (shared bias devices, longer resistor segments) must be settled with the integrator, and the stage's T measured then.
+
+## Settings study, SNDR script and their tests
+
+The settings study adds no sign-off bench, so the sign-off's time is unchanged. The tests that come with it add about 40 CPU-seconds to CI, measured with /usr/bin/time on `tclsh tests/all.tcl NAME.test` on 2026-12-21:
+
+| test file | CPU | what runs |
+|---|---|---|
+| tests/settings_op.test | 21.6 s | `make layout`, extraction of the three cells, four operating points and four open-loop runs |
+| tests/behavioural_loop.test | 13.2 s | the exact loop in numpy, two open-loop and two closed-loop runs of the behavioural loop |
+| tests/sndr.test | 6.8 s | the post script and the numpy checker |
+| tests/settings.test, tests/budget.test | 0.6 s | |
+
+The whole suite took 154 s of wall time on 8 cores with a stand-in run beside it. The studies themselves do not run in CI: `tclsh benches/design/settings_study.tcl` takes about 2 CPU-minutes (54 runs) and `tclsh benches/budget/decisions.tcl` about 28 CPU-minutes for the reference and 8 for the 24 settings.
