@@ -95,7 +95,7 @@ Every Sparse setting made all 896 decisions. Seven of the eight KLU settings at 
 
 ### Choice
 
-No step cap, trtol 7, Sparse and bypass=1 is the cheapest setting that passes all three proofs: 57.6 time points, 237.8 iterations and 0.72 s a period on the stand-in in the grid, against 129.3, 439.9 and 1.30 s for the settings used so far. Failing settings:
+The plan's default (a Ts/20 cap with KLU and bypass on) fails the operating-point proof. No step cap, trtol 7, Sparse and bypass=1 is the cheapest setting that passes all three proofs: 57.6 time points, 237.8 iterations and 0.72 s a period on the stand-in in the grid, against 129.3, 439.9 and 1.30 s for the settings used so far. Failing settings:
 
 - KLU with bypass=1, at every cap and trtol: wrong operating point (1.7 V).
 - KLU without bypass at Ts/20 or no cap: one or two decisions of period 0 differ, from a metastable latch at the operating point.
@@ -157,4 +157,4 @@ The settings study adds no sign-off bench, so the sign-off's time is unchanged. 
 | tests/sndr.test | 6.8 s | the post script and the numpy checker |
 | tests/settings.test, tests/budget.test | 0.6 s | |
 
-The whole suite took 154 s of wall time on 8 cores with a stand-in run beside it. The studies themselves do not run in CI: `tclsh benches/design/settings_study.tcl` takes about 2 CPU-minutes (54 runs) and `tclsh benches/budget/decisions.tcl` about 28 CPU-minutes for the reference and 8 for the 24 settings.
+The whole suite took 154 s of wall time on 8 cores with a stand-in run beside it. The clean-clone run of commit 301d6a7 (`bash .ci/run` with an empty HOME, 8 cores) took 384 s in all: 9 s of installing, 145 s of tests and 230 s of sign-off, against 412 s before. The studies themselves do not run in CI: `tclsh benches/design/settings_study.tcl` takes about 2 CPU-minutes (54 runs) and `tclsh benches/budget/decisions.tcl` about 28 CPU-minutes for the reference and 8 for the 24 settings.
