@@ -48,65 +48,32 @@ file mkdir $folder
 
 # RUNS
 set template [::tafso::settings::slurp [file join $root benches budget seven_comparators.sp]]
-set ::env(OMP_NUM_THREADS) 1
-set pending [dict keys $runs]
-set running 0
-
-proc start {} {
-    global pending running runs folder template netlist periods options
-    while {$running < [dict get $options -jobs] && [llength $pending]} {
-        set pending [lassign $pending name]
-        set directory [file join $folder $name]
-        file delete -force $directory
-        file mkdir $directory
-        set deck [::tafso::budget::deck $template $netlist [dict get $runs $name] $periods \
-            [file join $directory decisions.dat]]
-        ::tafso::settings::spit [file join $directory seven_comparators.sp] $deck
-
-        # ngspice writes model warnings into its working folder, so it runs in the run folder.
-        cd $directory
-        set channel [open "|ngspice -b seven_comparators.sp 2>@1" r]
-        cd $::root
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list collect $channel $name]
-        set ::log($name) ""
-        incr running
-        puts "started $name"
+set folders {}
+dict for {name setting} $runs {
+    set directory [file join $folder $name]
+    lappend folders $directory
+    if {![dict get $options -run]} {
+        continue
     }
-    if {$running == 0} {
-        set ::done 1
-    }
+    file delete -force $directory
+    file mkdir $directory
+    ::tafso::settings::spit [file join $directory deck.sp] \
+        [::tafso::budget::deck $template $netlist $setting $periods [file join $directory decisions.dat]]
 }
-
-proc collect {channel name} {
-    global running folder
-    append ::log($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        append ::log($name) "\nngspice failed: [lindex [split $message \n] 0]\n"
-    }
-    ::tafso::settings::spit [file join $folder $name run.log] $::log($name)
-    unset ::log($name)
-    incr running -1
-    puts "ended $name"
-    start
-}
-
+set status [dict create]
 if {[dict get $options -run]} {
-    start
-    if {![info exists ::done]} {
-        vwait ::done
-    }
+    puts "[llength $folders] runs in $folder, [dict get $options -jobs] at a time"
+    set status [::tafso::jobs::run $folders [dict get $options -jobs]]
 }
 
 # REFERENCE
 proc examine {name setting} {
-    global folder periods
+    global folder periods status
     set directory [file join $folder $name]
-    set log [::tafso::settings::slurp [file join $directory run.log]]
+    if {[dict exists $status $directory] && [dict get $status $directory]} {
+        error "ngspice exited with an error"
+    }
+    set log [::tafso::jobs::log $directory]
     set figures [::tafso::budget::run_figures $log $setting $periods {}]
     dict set figures metastable [::tafso::budget::metastable [::tafso::budget::latch_levels $log]]
     dict set figures record [::tafso::budget::record [file join $directory decisions.dat] $periods]
@@ -120,7 +87,7 @@ if {[catch {examine reference $reference} figures]} {
 dict set results reference $figures
 set base [dict get $figures record]
 set edges [dict get $base edges]
-set sources [::tafso::budget::sines [::tafso::settings::slurp [file join $folder reference seven_comparators.sp]]]
+set sources [::tafso::budget::sines [::tafso::settings::slurp [file join $folder reference deck.sp]]]
 set inputs [::tafso::budget::inputs $sources $edges]
 set nearest [::tafso::budget::nearest $inputs [dict get $options -nearest]]
 

@@ -23,25 +23,19 @@ if {[catch {::tafso::budget::setting $name} setting]} {
 # DECK
 set folder [file join $root build budget]
 file mkdir $folder
-set handle [open [file join $root benches budget seven_comparators.sp] r]
-set template [read $handle]
-close $handle
+set template [::tafso::settings::slurp [file join $root benches budget seven_comparators.sp]]
 if {[catch {::tafso::budget::deck $template $netlist $setting $periods} deck]} {
     fail $deck
 }
 set path [file join $folder seven_comparators.sp]
-set handle [open $path w]
-puts -nonewline $handle $deck
-close $handle
+::tafso::settings::spit $path $deck
 
 # RUN
 # ngspice writes model warnings into its working folder, so it runs in the run folder.
 set ::env(OMP_NUM_THREADS) 1
 cd $folder
 set status [catch {exec ngspice -b $path 2>@1} log]
-set handle [open [file join $folder run.log] w]
-puts $handle $log
-close $handle
+::tafso::settings::spit [file join $folder run.log] "$log\n"
 if {$status} {
     fail "ngspice failed, see build/budget/run.log"
 }
