@@ -10,7 +10,7 @@ if {[catch {
     source layout/draw.tcl
     source lib/tafso/sizes.tcl
     set sizes [::tafso::sizes::load [file join $root design sizes.tcl]]
-    foreach group {pair tail latch_n latch_p reset gate_n gate_p buffer_n buffer_p sr_n sr_p} {
+    foreach group {pair tail latch_n latch_p reset buffer_n buffer_p sr_n sr_p} {
         set $group [::tafso::sizes::device $sizes comparator $group]
     }
 
@@ -48,8 +48,7 @@ if {[catch {
     set pair_items [concat [draw::dummy_items DL $dummy vss] $pair_items [draw::dummy_items DR $dummy vss]]
 
     # LATCH N ROW
-    # The SR latch halves sit next to the latch, the buffers outside them and the
-    # clock gate at the right end, clear of the symmetric core.
+    # The SR latch halves sit next to the latch and the buffers outside them.
     set latch_n_left [concat \
         [draw::group_items BNN2 $buffer_n vdd bn vss] \
         [draw::group_items BNN1 $buffer_n outn sn bn] \
@@ -62,10 +61,7 @@ if {[catch {
             [draw::group_items BPN1 $buffer_n outp sp bp] \
             [draw::group_items SQN2 $sr_n qb q vss] \
             [draw::group_items SQN1 $sr_n sp q vss] \
-            [draw::group_items LNN $latch_n outn outp fp]]] \
-        [draw::group_items GN2 $gate_n en gn vss] \
-        [draw::group_items GN1 $gate_n clk clkb gn] \
-        [draw::group_items GN3 $gate_n clkb clkg vss]]
+            [draw::group_items LNN $latch_n outn outp fp]]]]
 
     # UPPER P ROW
     set upper_left [concat \
@@ -84,19 +80,16 @@ if {[catch {
             [draw::group_items SQP1 $sr_p sp q sq] \
             [draw::group_items RFN $reset clkg fp vdd] \
             [draw::group_items RON $reset clkg outp vdd] \
-            [draw::group_items LPN $latch_p outn outp vdd]]] \
-        [draw::group_items GP1 $gate_p clk clkb vdd] \
-        [draw::group_items GP2 $gate_p en clkb vdd] \
-        [draw::group_items GP3 $gate_p clkb clkg vdd]]
+            [draw::group_items LPN $latch_p outn outp vdd]]]]
 
     # ROWS, BOTTOM TO TOP
     # Tail tracks on both sides of fn and of fp give the two drains of the pair the
     # same coupling. The taps under the pair and at the well edge keep every
     # n-diffusion within the 15 um latch-up distance of a substrate tap. In the two
     # gate channels of the logic, q and qb trade places so that each passes as
-    # near outn as outp over the whole cell. The clkg track to the reset gates runs
-    # from the cell's axis to the clock gate, so it lies between outn and outp,
-    # which then overlap it over the same length at the same spacing.
+    # near outn as outp over the whole cell. The clkg track to the reset gates lies
+    # between outn and outp, which then overlap it over the same length at the
+    # same spacing.
     set rows [list \
         [dict create gate_side bottom items [draw::group_items TAIL $tail clkg tail vss]] \
         [dict create gate_side top items $pair_items tap_below {ptap vss} order_bottom {tail fn tail fp tail}] \
@@ -107,13 +100,11 @@ if {[catch {
 
     # Columns left to right, mirrored about the axis so that the halves of the
     # latch, the buffers and the SR latch see like neighbours. The empty slots
-    # bring each column over its pins, which keeps the segments short. The clkg
-    # column stands over the clock gate at the right end and reaches the tail gate
-    # under the tail row. With the column on the axis, clkg ran from the axis to
-    # the clock gate in the channel over the latch and passed only the outp and fp
-    # half, which gave 2.3 mV of offset.
-    set columns {tail {} {} {} {} {} {} vdd {} {} sn {} qb fn outn inp {} inn outp fp q {} sp {} {} en {} {} clk {} clkb clkg vss}
-    set ports {inp inn clk en q qb vdd vss}
+    # bring each column over its pins, which keeps the segments short. clkg comes
+    # in from outside the cell, so its column stands on the axis and reaches the
+    # reset gates and the tail gate without favouring one half.
+    set columns {tail {} {} vdd {} {} sn {} qb fn outn inp clkg inn outp fp q {} sp {} {} en {} {} vss}
+    set ports {inp inn clkg en q qb vdd vss}
     set mirror {fn fp fp fn outn outp outp outn inp inn inn inp q qb qb q sn sp sp sn bn bp bp bn sb sq sq sb clkg clkg}
 
     lassign [draw::build comparator $rows $columns vss vdd $ports $mirror] width height

@@ -30,7 +30,7 @@ test cli-netlist-unknown-cell {netlist of an unknown cell fails} -body {
 
 test cli-netlist {netlist writes the subcircuit to standard output} -body {
     lassign [run_tafso netlist comparator] code output
-    list $code [regexp -line {^\.subckt comparator inp inn clk en q qb vdd vss$} $output]
+    list $code [regexp -line {^\.subckt comparator inp inn clkg en q qb vdd vss$} $output]
 } -result {0 1}
 
 cleanupTests

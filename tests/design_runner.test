@@ -36,4 +36,26 @@ test runner-stuck-outputs {a comparator that never decides fails the timing run}
     list $code [string match "*1 of 1 runs failed*" $output]
 } -result {1 1}
 
+# KICKBACK
+# The charge that the ideal sources deliver during the evaluation phase must match
+# what a 10 pF hold capacitor on each input of a second copy gives up, and the
+# reset phase must return it.
+test runner-kickback-second {kickback by source current agrees with the charge lost by a held input} -body {
+    lassign [run_runner kickback -corner tt -out [file join $test_root build tests design_runner]] code output
+    if {$code} {
+        error $output
+    }
+    foreach name {kick_p_large_fc held_p_large_fc returned_p_large_fc kick_p_small_fc held_p_small_fc} {
+        if {![regexp " $name=(\\S+)" $output -> value]} {
+            error "no $name in: $output"
+        }
+        set $name $value
+    }
+    puts "kickback at tt, schematic: driven $kick_p_large_fc fC, held $held_p_large_fc fC, returned $returned_p_large_fc fC"
+    list [expr {$kick_p_large_fc > 0}] \
+        [expr {abs($held_p_large_fc / $kick_p_large_fc - 1) < 0.05}] \
+        [expr {abs($held_p_small_fc / $kick_p_small_fc - 1) < 0.05}] \
+        [expr {abs($returned_p_large_fc / $kick_p_large_fc + 1) < 0.05}]
+} -result {1 1 1 1}
+
 cleanupTests

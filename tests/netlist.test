@@ -48,8 +48,7 @@ test netlist-fingers {one instance per finger} -body {
     set sizes [dict create comparator [dict create \
         pair {model nfet_01v8 w 2 l 0.5 nf 3} tail {model nfet_01v8 w 1 l 0.15 nf 1} \
         latch_n {model nfet_01v8 w 1 l 0.15 nf 1} latch_p {model pfet_01v8_hvt w 1 l 0.15 nf 1} \
-        reset {model pfet_01v8_hvt w 1 l 0.15 nf 1} gate_n {model nfet_01v8 w 1 l 0.15 nf 1} \
-        gate_p {model pfet_01v8_hvt w 1 l 0.15 nf 1} buffer_n {model nfet_01v8 w 1 l 0.15 nf 1} \
+        reset {model pfet_01v8_hvt w 1 l 0.15 nf 1} buffer_n {model nfet_01v8 w 1 l 0.15 nf 1} \
         buffer_p {model pfet_01v8_hvt w 1 l 0.15 nf 1} sr_n {model nfet_01v8 w 1 l 0.15 nf 1} \
         sr_p {model pfet_01v8_hvt w 1 l 0.15 nf 1}]]
     regexp -all -line {^XINP_\d fn inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58$} [::tafso::netlist::comparator $sizes]

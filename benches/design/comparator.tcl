@@ -8,6 +8,7 @@ set decks {
     stages comparator_stages.sp
     sleep comparator_sleep.sp
     cin comparator_cin.sp
+    kickback comparator_kickback.sp
 }
 set corners {
     tt {section tt vdd 1.8  temp 27}

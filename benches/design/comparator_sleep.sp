@@ -1,4 +1,4 @@
-* comparator supply current with enable low and the clock running, nominal models
+* comparator supply current with enable low, nominal models
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include cells/comparator.spice
 .temp 85
@@ -9,15 +9,18 @@
 
 vdd vdd 0 {vdd}
 ven en 0 0
-vclk clk 0 dc 0 pulse(0 {vdd} 2n 50p 50p {period/2-50p} {period})
-vinp inp 0 {vcm+5m}
-vinn inn 0 {vcm-5m}
+* The quantizer's shared gate holds the gated clock low while en is low.
+vclk clk 0 dc 0
+* The inputs keep moving, as the summing node may while asleep.
+vinp inp 0 dc {vcm+5m} pulse({vcm+5m} {vcm-5m} 2n 50p 50p {period/2-50p} {period})
+vinn inn 0 dc {vcm-5m} pulse({vcm-5m} {vcm+5m} 2n 50p 50p {period/2-50p} {period})
 
 xdut inp inn clk en q qb vdd 0 comparator
 
 * CHARGE METER
-* The supply charge is integrated on a small capacitor, because the clock feedthrough
-* peaks are a million times the leakage and a waveform integral of i(vdd) is noise.
+* The supply charge is integrated on a small capacitor, because the displacement
+* currents of the input steps are far larger than the leakage and a waveform
+* integral of i(vdd) is noise.
 bmeter 0 charge i = -i(vdd)*(time > from ? 1 : 0)*(time < to ? 1 : 0)
 cmeter charge 0 1f
 rmeter charge 0 1e15
@@ -26,13 +29,8 @@ rmeter charge 0 1e15
 set noaskquit
 set num_threads=1
 op
-let leakage_low = -i(vdd)*1e9
-echo "leakage_clock_low_na = $&leakage_low"
-alter vclk dc = $&supply
-op
-let leakage_high = -i(vdd)*1e9
-echo "leakage_clock_high_na = $&leakage_high"
-alter vclk dc = 0
+let leakage = -i(vdd)*1e9
+echo "leakage_na = $&leakage"
 tran 10p 130n
 meas tran charge find v(charge) at=$&to
 meas tran q_high max v(q) from=$&from to=$&to

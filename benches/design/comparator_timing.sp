@@ -8,6 +8,8 @@
 .csparam period={period} first={first} supply={vdd}
 
 * SUPPLY AND CLOCK
+* The clock source drives the comparator's clock pin directly: the gated clock of the
+* quantizer for the current cell, the ungated clock for a cell with its own gate.
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {first} 50p 50p {period/2-50p} {period})
@@ -66,10 +68,16 @@ meas tran charge_small integ i(vdd) from=$&from_small to=$&to_small
 meas tran charge_large integ i(vdd) from=$&from_large to=$&to_large
 let current_small = -charge_small/(to_small - from_small)*1e6
 let current_large = -charge_large/(to_large - from_large)*1e6
+* The charge that the clock driver delivers from its supply while the clock is high
+let clock_from = first + 4*period - 0.1e-9
+let clock_to = first + 4.5*period - 0.1e-9
+meas tran clock_charge integ i(vclk) from=$&clock_from to=$&clock_to
+let clock_current = -clock_charge/period*1e6
 echo "late_decisions = $&late"
 echo "decision_small_ns = $&worst_small"
 echo "decision_large_ns = $&worst_large"
 echo "current_small_ua = $&current_small"
 echo "current_large_ua = $&current_large"
+echo "clock_current_ua = $&clock_current"
 .endc
 .end

@@ -60,20 +60,13 @@ proc ::tafso::netlist::header {cell} {
 }
 
 proc ::tafso::netlist::comparator {sizes} {
-    set groups {pair tail latch_n latch_p reset gate_n gate_p buffer_n buffer_p sr_n sr_p}
+    set groups {pair tail latch_n latch_p reset buffer_n buffer_p sr_n sr_p}
     foreach group $groups {
         set $group [::tafso::sizes::device $sizes comparator $group]
     }
 
-    set out [list [header comparator] ".subckt comparator inp inn clk en q qb vdd vss"]
-
-    lappend out "* CLOCK GATE"
-    lappend out [device GN1 clkb clk gn vss $gate_n]
-    lappend out [device GN2 gn en vss vss $gate_n]
-    lappend out [device GP1 clkb clk vdd vdd $gate_p]
-    lappend out [device GP2 clkb en vdd vdd $gate_p]
-    lappend out [device GN3 clkg clkb vss vss $gate_n]
-    lappend out [device GP3 clkg clkb vdd vdd $gate_p]
+    # clkg is the gated clock (clk AND en) from the quantizer's shared gate.
+    set out [list [header comparator] ".subckt comparator inp inn clkg en q qb vdd vss"]
 
     lappend out "* STRONGARM LATCH"
     lappend out [device TAIL tail clkg vss vss $tail]
