@@ -1,4 +1,4 @@
-# Usage: tclsh benches/comparator_offset_post.tcl [DATA], where DATA defaults to $SIGNOFF_DIR/comparator_offset.dat
+# Usage: tclsh benches/comparator_offset_post.tcl [RECORD], where RECORD defaults to $SIGNOFF_DIR/comparator_offset.txt
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require tafso
 
@@ -12,14 +12,14 @@ proc millivolts {volts} {
 }
 
 if {[llength $argv] > 1} {
-    fail "takes at most one argument, the data file"
+    fail "takes at most one argument, the record"
 }
 if {[llength $argv] == 1} {
     set path [lindex $argv 0]
 } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-    set path [file join $::env(SIGNOFF_DIR) comparator_offset.dat]
+    set path [file join $::env(SIGNOFF_DIR) comparator_offset.txt]
 } else {
-    fail "SIGNOFF_DIR is not set and no data file was given"
+    fail "SIGNOFF_DIR is not set and no record was given"
 }
 
 if {[catch {::tafso::trip::measure $path} found]} {

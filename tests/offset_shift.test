@@ -65,7 +65,7 @@ proc finish_run {channel folder} {
 
 proc offset_of {folder} {
     set script [file join $::test_root benches comparator_offset_post.tcl]
-    set output [exec [info nameofexecutable] $script [file join $folder comparator_offset.dat]]
+    set output [exec [info nameofexecutable] $script [file join $folder comparator_offset.txt]]
     if {![regexp -line {^offset_mv = (\S+)$} $output -> offset]} {
         error "no offset_mv in the output of the post script: $output"
     }

@@ -5,172 +5,156 @@ proc figures {name} {
     list [format %.4f [expr {[dict get $found offset] * 1e3}]] [format %.4f [expr {[dict get $found hysteresis] * 1e3}]]
 }
 
-# Exit status, standard output and standard error of the post script
+# Exit code, standard output and standard error of the post script
 proc post {args} {
     set errors [file join $::test_root build tests trip_post.err]
     file mkdir [file dirname $errors]
     set script [file join $::test_root benches comparator_offset_post.tcl]
-    set status [catch {exec [info nameofexecutable] $script {*}$args 2> $errors} output]
-    if {$status} {
-        set status [lindex $::errorCode 0] ;# CHILDSTATUS for a non-zero exit
+    set code 0
+    if {[catch {exec [info nameofexecutable] $script {*}$args 2> $errors} output]} {
+        if {[lindex $::errorCode 0] ne "CHILDSTATUS"} {
+            error $output
+        }
+        set code [lindex $::errorCode 2]
         regsub {\n?child process exited abnormally$} $output {} output
     }
     set handle [open $errors r]
     set message [read $handle]
     close $handle
-    list $status $output [string trim $message]
+    list $code $output [string trim $message]
 }
 
 # OFFSET AT THE LIMIT
 test trip-limit-over {trips giving 10.2 mV report 10.2 mV} -body {
     figures trip_limit_over.dat
-} -result {10.2000 0.8000}
+} -result {10.2000 0.2000}
 
 test trip-limit-under {trips giving 9.8 mV report 9.8 mV} -body {
     figures trip_limit_under.dat
-} -result {9.8000 0.8000}
+} -result {9.8000 0.2000}
 
-# RAMP ORDER
-test trip-up-down {up then down: offset and hysteresis} -body {
-    figures trip_up_down.dat
-} -result {2.0000 2.0000}
-
-test trip-down-up {down then up gives the same offset and hysteresis} -body {
-    figures trip_down_up.dat
-} -result {2.0000 2.0000}
-
-test trip-order {each file's ramp order is found} -body {
-    list [dict get [::tafso::trip::measure [case_path trip_up_down.dat]] order] \
-        [dict get [::tafso::trip::measure [case_path trip_down_up.dat]] order]
-} -result {up-down down-up}
-
-test trip-trips {up and down trips in mV, in both orders} -body {
+# ORDER OF THE SEARCHES
+test trip-order {rising first, falling first and interleaved give the same trips} -body {
     set result {}
-    foreach name {trip_up_down.dat trip_down_up.dat} {
+    foreach name {trip_rising_first.dat trip_falling_first.dat trip_interleaved.dat} {
         set found [::tafso::trip::measure [case_path $name]]
-        lappend result [format %.4f [expr {[dict get $found up] * 1e3}]] [format %.4f [expr {[dict get $found down] * 1e3}]]
+        lappend result [format %.4f [expr {[dict get $found rising trip] * 1e3}]] \
+            [format %.4f [expr {[dict get $found falling trip] * 1e3}]]
     }
     set result
-} -result {3.0000 1.0000 3.0000 1.0000}
+} -result {3.1250 1.1250 3.1250 1.1250 3.1250 1.1250}
+
+test trip-figures {offset and hysteresis of the rising-first record} -body {
+    figures trip_rising_first.dat
+} -result {2.1250 2.0000}
 
 # SIGN
 test trip-negative {a negative offset} -body {
     figures trip_negative.dat
-} -result {-6.2000 1.6000}
+} -result {-6.2500 1.7500}
 
-test trip-hysteresis-negative {an up trip below the down trip gives negative hysteresis} -body {
+test trip-hysteresis-negative {a rising trip below the falling trip gives negative hysteresis} -body {
     figures trip_hysteresis_negative.dat
-} -result {0.0000 -1.2000}
+} -result {0.0000 -1.2500}
 
-test trip-hysteresis-negative-down-up {the same, down then up} -body {
-    figures trip_hysteresis_negative_down_up.dat
-} -result {0.0000 -1.2000}
-
-test trip-threshold {the offset is taken from the threshold in the data} -body {
+test trip-threshold {the offset is taken from the threshold in the record} -body {
     figures trip_threshold.dat
-} -result {2.0000 2.0000}
+} -result {2.1250 2.0000}
 
-# CHATTER
-test trip-chatter-narrow {q toggling over 0.8 mV gives the middle of the window} -body {
-    figures trip_chatter_narrow.dat
-} -result {1.9000 1.8000}
+# RESOLUTION
+test trip-bracket-under {a final bracket of 0.24 mV passes} -body {
+    figures trip_bracket_under.dat
+} -result {0.9600 0.2400}
 
-test trip-chatter-wide {q toggling over 1.2 mV fails} -body {
-    figures trip_chatter_wide.dat
-} -returnCodes error -result {q toggles over 1.200 mV on the rising ramp (2.400 to 3.600 mV), more than the 1.000 mV allowed}
+test trip-bracket-over {a final bracket of 0.26 mV fails} -body {
+    figures trip_bracket_over.dat
+} -returnCodes error -result {the rising trip is bracketed only to 0.260 mV (1.040 to 1.300 mV), wider than 0.250 mV}
 
-# BAD RAMPS
-test trip-outside-up {an up trip just above the ramp fails} -body {
-    figures trip_outside_up.dat
-} -returnCodes error -result {no trip on the rising ramp: q is still 0 at its end (11.900 mV)}
+# LOGIC LEVELS
+test trip-levels-inside {q and qb at 76 % and 24 % of the supply are decisions} -body {
+    figures trip_levels_inside.dat
+} -result {2.1250 2.0000}
 
-test trip-outside-down {a down trip just below the ramp fails} -body {
-    figures trip_outside_down.dat
-} -returnCodes error -result {no trip on the falling ramp: q is still 1 at its end (-11.950 mV)}
+test trip-undecided {q at 74 % of the supply fails} -body {
+    figures trip_undecided.dat
+} -returnCodes error -match glob -result {*trip_undecided.dat line 5: undecided, q is 1.33 V and qb 0.468 V}
 
-test trip-inverted {q falling on the rising ramp fails} -body {
-    figures trip_inverted.dat
-} -returnCodes error -match glob -result {no trip on the rising ramp: q is already 1 at its start *}
+test trip-old-decision {a rising trial that starts from q = 1 fails} -body {
+    figures trip_old_decision.dat
+} -returnCodes error -match glob -result {*trip_old_decision.dat line 6: the preset left q at 1, not 0, before a rising trial}
 
-test trip-coarse {a 1.2 mV input step fails} -body {
-    figures trip_coarse.dat
-} -returnCodes error -result {the input steps 1.200 mV at the trip on the rising ramp, more than the 1.000 mV allowed}
+# BAD SEARCHES
+test trip-non-monotonic {a 1 below a 0 fails} -body {
+    figures trip_non_monotonic.dat
+} -returnCodes error -result {the rising decisions are not monotonic: q is 1 at 2.000 mV but 0 at 3.000 mV}
 
-test trip-metastable {q between the logic levels at the falling edge fails} -body {
-    figures trip_metastable.dat
-} -returnCodes error -match glob -result {q is 0.9 V at the falling clock edge at *, between the logic levels}
+test trip-outside-rising {a rising trip above the span fails} -body {
+    figures trip_outside_rising.dat
+} -returnCodes error -result {the rising trip is not bracketed: q stays 0 up to 31.750 mV}
 
-test trip-one-way {a ramp that never turns back fails} -body {
-    figures trip_one_way.dat
-} -returnCodes error -match glob -result {the input does not ramp both ways *}
+test trip-outside-falling {a falling trip below the span fails} -body {
+    figures trip_outside_falling.dat
+} -returnCodes error -result {the falling trip is not bracketed: q stays 1 down to -31.750 mV}
 
-test trip-threshold-wrong {a threshold other than the ramp's centre fails} -body {
-    figures trip_threshold_wrong.dat
-} -returnCodes error -match glob -result {the ramp is centred on * mV, but the threshold column holds 5.000 mV}
-
-test trip-threshold-changes {a threshold column that changes fails} -body {
-    figures trip_threshold_changes.dat
-} -returnCodes error -match glob -result {the threshold column changes *}
+test trip-truncated {a record that ends after the rising search fails} -body {
+    figures trip_truncated.dat
+} -returnCodes error -result {no falling trials}
 
 # BAD FILES
+test trip-no-file {a missing file fails} -body {
+    figures trip_no_such_file.dat
+} -returnCodes error -match glob -result {no record *trip_no_such_file.dat}
+
 test trip-empty {an empty file fails} -body {
     figures trip_empty.dat
 } -returnCodes error -match glob -result {*trip_empty.dat is empty}
 
-test trip-header-only {a header without data fails} -body {
+test trip-header-only {a header without trials fails} -body {
     figures trip_header_only.dat
-} -returnCodes error -match glob -result {*trip_header_only.dat holds 0 data lines}
+} -returnCodes error -match glob -result {*trip_header_only.dat holds no trials}
 
-test trip-no-file {a missing file fails} -body {
-    figures trip_no_such_file.dat
-} -returnCodes error -match glob -result {no data file *trip_no_such_file.dat}
+test trip-no-threshold {a record without its threshold line fails} -body {
+    figures trip_no_threshold.dat
+} -returnCodes error -match glob -result {*trip_no_threshold.dat has no threshold line}
 
-test trip-garbled {a field that is not a number fails} -body {
-    figures trip_garbled.dat
-} -returnCodes error -match glob -result {*trip_garbled.dat line 52: '0x' is not a number}
+test trip-short-line {a trial with a field missing fails} -body {
+    figures trip_short_line.dat
+} -returnCodes error -match glob -result {*trip_short_line.dat line 7 has 4 fields, not 5}
+
+test trip-unknown-direction {a trial of no known direction fails} -body {
+    figures trip_unknown_direction.dat
+} -returnCodes error -match glob -result {*trip_unknown_direction.dat line 7: unknown line 'up'}
 
 test trip-nan {a nan fails} -body {
     figures trip_nan.dat
-} -returnCodes error -match glob -result {*trip_nan.dat line 52: 'nan' is not a number}
-
-test trip-short-line {a line with a field missing fails} -body {
-    figures trip_short_line.dat
-} -returnCodes error -match glob -result {*trip_short_line.dat line 52 has 4 fields, not 5}
-
-test trip-missing-column {a file without the threshold column fails} -body {
-    figures trip_missing_column.dat
-} -returnCodes error -match glob -result {*trip_missing_column.dat has no column v(thr) *}
-
-test trip-truncated {a file cut after both trips fails} -body {
-    figures trip_truncated.dat
-} -returnCodes error -match glob -result {the ramp ends at -8.000 mV, not back at its start *: the data are truncated}
+} -returnCodes error -match glob -result {*trip_nan.dat line 7: 'nan' is not a number}
 
 # POST SCRIPT
 test trip-post-figures {the post script prints both figures} -body {
     post [case_path trip_limit_over.dat]
 } -result {0 {offset_mv = 10.2000
-hysteresis_mv = 0.8000} {}}
+hysteresis_mv = 0.2000} {}}
 
-test trip-post-signoff-dir {the post script reads its data from SIGNOFF_DIR} -setup {
+test trip-post-signoff-dir {the post script reads the record from SIGNOFF_DIR} -setup {
     set folder [file join $test_root build tests trip_post]
     file mkdir $folder
-    file copy -force [case_path trip_negative.dat] [file join $folder comparator_offset.dat]
+    file copy -force [case_path trip_negative.dat] [file join $folder comparator_offset.txt]
     set ::env(SIGNOFF_DIR) $folder
 } -body {
     post
 } -cleanup {
     unset ::env(SIGNOFF_DIR)
-} -result {0 {offset_mv = -6.2000
-hysteresis_mv = 1.6000} {}}
+} -result {0 {offset_mv = -6.2500
+hysteresis_mv = 1.7500} {}}
 
-test trip-post-fails {a bad file makes the post script exit non-zero and print no figure} -body {
-    post [case_path trip_outside_up.dat]
-} -result {CHILDSTATUS {} {comparator_offset_post: no trip on the rising ramp: q is still 0 at its end (11.900 mV)}}
+test trip-post-fails {a bad record makes the post script exit 1 and print no figure} -body {
+    post [case_path trip_outside_rising.dat]
+} -result {1 {} {comparator_offset_post: the rising trip is not bracketed: q stays 0 up to 31.750 mV}}
 
-test trip-post-no-data {no SIGNOFF_DIR and no argument fails} -setup {
+test trip-post-no-record {no SIGNOFF_DIR and no argument fails} -setup {
     unset -nocomplain ::env(SIGNOFF_DIR)
 } -body {
     post
-} -result {CHILDSTATUS {} {comparator_offset_post: SIGNOFF_DIR is not set and no data file was given}}
+} -result {1 {} {comparator_offset_post: SIGNOFF_DIR is not set and no record was given}}
 
 cleanupTests
