@@ -71,4 +71,58 @@ test netlist-unknown-cell {an unknown cell fails} -body {
     ::tafso::netlist::write nocell
 } -returnCodes error -result {no netlist writer for cell 'nocell'}
 
+test netlist-helper-not-cell {a helper of the writer is not taken for a cell} -body {
+    ::tafso::netlist::write kit_models
+} -returnCodes error -result {no netlist writer for cell 'kit_models'}
+
+# KIT MODELS
+proc save_pdk_root {} {
+    set ::saved_pdk_root [array get ::env PDK_ROOT]
+}
+
+proc restore_pdk_root {} {
+    unset -nocomplain ::env(PDK_ROOT)
+    array set ::env $::saved_pdk_root
+}
+
+set no_kit [file join $test_root build tests nokit_pdk]
+
+test netlist-nokit-model {a model that the kit lacks fails, naming the cell, group and model} -body {
+    ::tafso::netlist::write comparator [case_path sizes_nokit.tcl]
+} -returnCodes error -result {size of comparator pair: sky130A has no model nokit_nfet}
+
+test netlist-kit-model {the kit's transistor, resistor and capacitor models pass, in any cell of the same sizes file} -body {
+    list [::tafso::netlist::check_models [dict create c [dict create \
+            n {model nfet_01v8 w 1 l 0.15 nf 1} p {model pfet_01v8_hvt w 1 l 0.15 nf 1} \
+            r {model res_high_po_0p35 w 0.35 l 40 nf 1} k {model cap_mim_m3_1 w 16 l 16 nf 1}]] c] \
+        [regexp -line {^\.subckt ota } [::tafso::netlist::write ota [case_path sizes_nokit.tcl]]]
+} -result {{} 1}
+
+test netlist-pdk-unset {the writer fails without PDK_ROOT} -setup save_pdk_root -body {
+    unset -nocomplain ::env(PDK_ROOT)
+    ::tafso::netlist::write ota
+} -cleanup restore_pdk_root -returnCodes error -result {PDK_ROOT is not set, so the models of sky130A cannot be checked}
+
+test netlist-pdk-empty {the writer fails with an empty PDK_ROOT} -setup save_pdk_root -body {
+    set ::env(PDK_ROOT) ""
+    ::tafso::netlist::write ota
+} -cleanup restore_pdk_root -returnCodes error -result {PDK_ROOT is not set, so the models of sky130A cannot be checked}
+
+test netlist-pdk-no-kit {the writer fails on a PDK_ROOT without the kit, after the kit was read once} -setup {
+    save_pdk_root
+    file mkdir $no_kit
+} -body {
+    ::tafso::netlist::write ota
+    set ::env(PDK_ROOT) $no_kit
+    ::tafso::netlist::write ota
+} -cleanup {
+    restore_pdk_root
+    file delete -force $no_kit
+} -returnCodes error -match glob -result {sky130A model file not readable: */nokit_pdk/sky130A/libs.tech/combined/continuous/models_fet.spice}
+
+test netlist-kit-no-subckt {a kit file without a sky130_fd_pr subcircuit fails} -setup save_pdk_root -body {
+    set ::env(PDK_ROOT) [case_path nokit_pdk]
+    ::tafso::netlist::write ota
+} -cleanup restore_pdk_root -returnCodes error -match glob -result {no sky130_fd_pr subcircuit in */continuous/models_fet.spice}
+
 cleanupTests

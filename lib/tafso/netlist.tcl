@@ -240,10 +240,65 @@ proc ::tafso::netlist::gm_unit {sizes} {
     return "[join $out \n]\n"
 }
 
+# Device names of the kit, without the sky130_fd_pr__ prefix, from the .subckt
+# lines of the model files that every corner of sky130.lib.spice includes. The
+# fixed-width res_high_po resistors are defined in rescap, not in continuous.
+# The names are read once per kit folder, so a changed PDK_ROOT is read again.
+proc ::tafso::netlist::kit_models {} {
+    variable kit_models
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the models of sky130A cannot be checked"
+    }
+    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    if {[info exists kit_models] && [dict exists $kit_models $folder]} {
+        return [dict get $kit_models $folder]
+    }
+
+    set names [dict create]
+    foreach file {
+        {continuous models_fet.spice}
+        {continuous models_resistors.spice}
+        {continuous models_capacitors.spice}
+        {rescap sky130_fd_pr__model__res.model.spice}
+    } {
+        set path [file join $folder {*}$file]
+        if {![file isfile $path] || ![file readable $path]} {
+            error "sky130A model file not readable: $path"
+        }
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        set found [regexp -all -inline -line -nocase {^\s*\.subckt\s+sky130_fd_pr__(\S+)} $text]
+        if {![llength $found]} {
+            error "no sky130_fd_pr subcircuit in $path"
+        }
+        foreach {- name} $found {
+            dict set names $name 1
+        }
+    }
+    dict set kit_models $folder $names
+    return $names
+}
+
+# Every group of the cell in the sizes, used by the writer or not
+proc ::tafso::netlist::check_models {sizes cell} {
+    if {![dict exists $sizes $cell]} {
+        return
+    }
+    set names [kit_models]
+    dict for {group device} [dict get $sizes $cell] {
+        if {[dict exists $device model] && ![dict exists $names [dict get $device model]]} {
+            error "size of $cell $group: sky130A has no model [dict get $device model]"
+        }
+    }
+}
+
 proc ::tafso::netlist::write {cell {sizes_path ""}} {
     set sizes [::tafso::sizes::load $sizes_path]
-    if {[info commands ::tafso::netlist::$cell] eq "" || $cell in {device resistor capacitor header write}} {
+    if {[info commands ::tafso::netlist::$cell] eq ""
+            || $cell in {device resistor capacitor header write kit_models check_models}} {
         error "no netlist writer for cell '$cell'"
     }
+    check_models $sizes $cell
     return [::tafso::netlist::$cell $sizes]
 }
