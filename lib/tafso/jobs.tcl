@@ -1,6 +1,7 @@
 namespace eval ::tafso::jobs {
     variable active 0
     variable status {}
+    variable logs
 }
 
 # Runs ngspice on deck.sp in each folder, at most limit at a time, one thread
@@ -24,13 +25,19 @@ proc ::tafso::jobs::run {folders limit} {
     return $status
 }
 
+# ngspice writes into the pipe, not straight into run.log, so that the pipe
+# reaches its end only when ngspice exits. With the log redirected in the
+# shell the pipe ended at once, and closing it blocked the event loop until
+# that run was over, which held every other job behind the longest one.
 proc ::tafso::jobs::start {folder} {
     variable active
+    variable logs
     if {![file readable [file join $folder deck.sp]]} {
         error "no deck.sp in $folder"
     }
-    set command "cd [list [file normalize $folder]] && OMP_NUM_THREADS=1 exec ngspice -b deck.sp > run.log 2>&1"
+    set command "cd [list [file normalize $folder]] && OMP_NUM_THREADS=1 exec ngspice -b deck.sp 2>&1"
     set channel [open |[list sh -c $command] r]
+    set logs($channel) [open [file join $folder run.log] w]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ::tafso::jobs::finish $channel $folder]
     incr active
@@ -39,10 +46,13 @@ proc ::tafso::jobs::start {folder} {
 proc ::tafso::jobs::finish {channel folder} {
     variable active
     variable status
-    read $channel
+    variable logs
+    puts -nonewline $logs($channel) [read $channel]
     if {![eof $channel]} {
         return
     }
+    close $logs($channel)
+    unset logs($channel)
     fconfigure $channel -blocking 1
     set code [expr {[catch {close $channel}] ? 1 : 0}]
     dict set status $folder $code
