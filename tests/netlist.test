@@ -95,8 +95,8 @@ test netlist-kit-model {the kit's transistor, resistor and capacitor models pass
     list [::tafso::netlist::check_models [dict create c [dict create \
             n {model nfet_01v8 w 1 l 0.15 nf 1} p {model pfet_01v8_hvt w 1 l 0.15 nf 1} \
             r {model res_high_po_0p35 w 0.35 l 40 nf 1} k {model cap_mim_m3_1 w 16 l 16 nf 1}]] c] \
-        [regexp -line {^\.subckt ota } [::tafso::netlist::write ota [case_path sizes_nokit.tcl]]]
-} -result {{} 1}
+        [::tafso::netlist::check_models [::tafso::sizes::load [case_path sizes_nokit.tcl]] ota]
+} -result {{} {}}
 
 test netlist-pdk-unset {the writer fails without PDK_ROOT} -setup save_pdk_root -body {
     unset -nocomplain ::env(PDK_ROOT)

@@ -31,9 +31,7 @@ proc ::tafso::trip::record {path} {
     if {![file readable $path]} {
         error "no record $path"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::tafso::settings::slurp $path]
 
     # LINES
     set header [dict create]
