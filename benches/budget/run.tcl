@@ -44,18 +44,14 @@ if {$status} {
 if {[catch {::tafso::budget::run_figures $log $setting $periods [::tafso::budget::toggles]} figures]} {
     fail "$figures (see build/budget/run.log)"
 }
-set transistors 0
-set handle [open $netlist r]
-foreach line [split [read $handle] \n] {
-    if {[regexp -nocase {^\s*[xm]\S*\s.*\msky130_fd_pr__[np]fet} $line]} {
-        incr transistors
-    }
+proc transistors {text} {
+    regexp -all -nocase -line {^\s*[xm]\S*\s.*\msky130_fd_pr__[np]fet} $text
 }
-close $handle
+set count [expr {7 * [transistors [::tafso::settings::slurp $netlist]] + [transistors $template]}]
 
 puts "netlist = [file tail $netlist]"
 puts "setting = [::tafso::settings::name $setting]"
-puts "transistors = [expr {7 * $transistors}]"
+puts "transistors = $count"
 puts "periods = $periods"
 puts "operating_point = ok"
 puts "cpu_s = [dict get $figures cpu_s]"

@@ -11,6 +11,15 @@ vss vss 0 0
 ven en 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
 
+* SHARED CLOCK GATE
+* clkg = clk AND en for all seven comparators, as the quantizer will have it
+xgn1 clkb clk gn vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
+xgn2 gn en vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
+xgp1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15
+xgp2 clkb en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15
+xgn3 clkg clkb vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15
+xgp3 clkg clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8.4 l=0.15
+
 * SLOW SINES
 * The seven inputs sweep +-40 mV around the threshold at slightly different rates,
 * so that every comparator toggles and no two decide alike.
@@ -29,13 +38,13 @@ vin5 inn5 0 sin(0.9 20m 383k 0 0 330)
 vip6 inp6 0 sin(0.9 20m 397k 0 0 180)
 vin6 inn6 0 sin(0.9 20m 397k 0 0 0)
 
-x0 inp0 inn0 clk en q0 qb0 vdd vss comparator
-x1 inp1 inn1 clk en q1 qb1 vdd vss comparator
-x2 inp2 inn2 clk en q2 qb2 vdd vss comparator
-x3 inp3 inn3 clk en q3 qb3 vdd vss comparator
-x4 inp4 inn4 clk en q4 qb4 vdd vss comparator
-x5 inp5 inn5 clk en q5 qb5 vdd vss comparator
-x6 inp6 inn6 clk en q6 qb6 vdd vss comparator
+x0 inp0 inn0 clkg en q0 qb0 vdd vss comparator
+x1 inp1 inn1 clkg en q1 qb1 vdd vss comparator
+x2 inp2 inn2 clkg en q2 qb2 vdd vss comparator
+x3 inp3 inn3 clkg en q3 qb3 vdd vss comparator
+x4 inp4 inn4 clkg en q4 qb4 vdd vss comparator
+x5 inp5 inn5 clkg en q5 qb5 vdd vss comparator
+x6 inp6 inn6 clkg en q6 qb6 vdd vss comparator
 
 * LOADS
 * Each output drives about one latch input and some wire.

@@ -13,13 +13,14 @@ The plan (architecture, CI budget) counts the stage's transient work as follows.
 | wake | tt, ss, ff, +0.5 and -0.5 FS in one deck | 2 x (64 asleep + 256 awake) | 1.5 |
 | wake fault (bias capacitance times ten) | one corner | 2 x (64 + 256) | 0.5 |
 | msa | tt, ss, ff | at most 512 | 1.4 |
-| total | | | 8.4 |
+| powerdown | each corner at -40, 27 and 85 C | 192 asleep | 0.4 |
+| total | | | 8.8 |
 
 The fixed work is about 47 CPU-minutes: the comparator_offset and dac_mismatch rows (90 runs each), powerdown and ota_loop (9 runs each), gm_model and gbw_model, DRC, LVS and extraction of every cell, the tests, and for each fault a copy of the project, its rebuild, a new extraction and the model reading of its runs. Of that, we have measured:
 
 | part | CPU | run |
 |---|---|---|
-| comparator_offset, 90 runs | 26 min | comparator offset note, Cost |
+| comparator_offset, 90 runs | 2.2 min (26 min with the ramp bench and the previous comparator) | comparator offset note, Cost |
 | ota_loop, 9 AC runs | 1.5 min | OTA loop bench, below |
 | gm_model and gbw_model, 6 runs | 8 s | model benches, below |
 | one fault's copy, rebuild of every cell and extraction of the comparator | 11 s (copy 0.04 s, `make cells layout` 7.3 s, `signoff extract` of the comparator 3.2 s) | a copy of the working tree (git ls-files), `patch -p1 < tests/faults/ota_pair_quartered.patch`, each step under /usr/bin/time, 2026-12-21 |
@@ -27,11 +28,11 @@ The fixed work is about 47 CPU-minutes: the comparator_offset and dac_mismatch r
 
 So a fault's rebuild with all three cells re-extracted costs about 23 CPU-seconds, small against the 7 s of model reading in each of its runs.
 
-With about 110 CPU-minutes in an hour on 2 cores, the stage fits when 47 + 8.4 T is at most 110, so T must be at most 7.5 CPU-minutes (0.41 s a period). On 8 cores the CPU is not the limit (47 + 8.4 T within 480 CPU-minutes holds up to T = 51). There the longest chain is the tests (about 2 minutes), one sndr run of T, a fault's rebuild and its run of T, so 60 minutes hold for T up to about 28 CPU-minutes, and the plan's 30-minute target for T up to about 13.
+With about 110 CPU-minutes in an hour on 2 cores, the stage fits when 47 + 8.8 T is at most 110, so T must be at most 7.2 CPU-minutes (0.40 s a period). The bisection bench of the offset row saves about 24 of those 47 CPU-minutes, so the fixed work measured so far would allow T up to about 9.9 CPU-minutes. We keep the bar at 7.2 until dac_mismatch and powerdown, the largest fixed items not yet built, are measured. On 8 cores the CPU is not the limit (47 + 8.8 T within 480 CPU-minutes holds up to T = 49). There the longest chain is the tests (about 2 minutes), one sndr run of T, a fault's rebuild and its run of T, so 60 minutes hold for T up to about 28 CPU-minutes, and the plan's 30-minute target for T up to about 13.
 
 | cell | devices in the budget | extracted today |
 |---|---|---|
-| quantizer (7 comparators of at most 31, one clock gate, ladder) | 230 | comparator 49 (47 and two pair dummies), 343 for seven |
+| quantizer (7 comparators of at most 31, one clock gate, ladder) | 230 | comparator 31 (29 and two pair dummies), 217 for seven, 223 with the stand-in's shared clock gate of 6 |
 | eld_latch | 60 | not drawn |
 | dac (DAC1 and DAC2) | 90 | not drawn |
 | ota with boosters and CMFB | 50 | 85 (83 and two pair dummies) |
@@ -39,6 +40,8 @@ With about 110 CPU-minutes in an hour on 2 cores, the stage fits when 47 + 8.4 T
 | bias with replica loop and ready detector | 30 | not drawn |
 | top (clock gating, outputs) | 20 | not drawn |
 | total | 550 | |
+
+The lean comparator leaves 7 devices of the quantizer's 230 for the ladder once a gate of 6 devices is counted, so the ladder must be drawn in few segments or the gate made smaller.
 
 ## Simulation settings
 
@@ -104,23 +107,45 @@ Without a cap the integrators have the least margin: 0.198 % of an LSB rms and 0
 
 ## Stand-in
 
-The stand-in is seven extracted comparators clocked at 64 MHz, each driven by a slow sine (about 20 mV around the threshold at 311 to 397 kHz, so that every comparator toggles), with 5 fF on each q. `make budget` runs it for 1088 periods at tt on one ngspice thread under the stage settings (benches/budget/run.tcl, parser in lib/tafso/budget.tcl, tests in tests/budget.test).
+The stand-in is seven extracted comparators clocked at 64 MHz, each driven by a slow sine (about 20 mV around the threshold at 311 to 397 kHz, so that every comparator toggles), with 5 fF on each q. With the lean comparator it also holds the shared clock gate that the quantizer will have (clkg = clk AND en, a NAND2 and an inverter of 6 kit transistors written into the deck), because the comparators no longer carry their own. `make budget` runs it for 1088 periods at tt on one ngspice thread under the stage settings (benches/budget/run.tcl, parser in lib/tafso/budget.tcl, tests in tests/budget.test).
 
-| figure | settings used so far (Ts/100, trtol 7, Sparse) | stage settings |
-|---|---|---|
-| netlist | comparator of commit eb738c5, 49 devices | the same |
-| transistors | 343 | 343 |
-| time points a period | 129.2 | 57.8 |
-| iterations a period | 439.7 | 235.7 |
-| CPU a period | 1.027 s | 0.563 s |
-| CPU per transistor and iteration | 6.8 us | 7.0 us |
-| run | 1088 periods, `tclsh benches/budget/run.tcl build/extracted/comparator.spice 1088 cap100_trtol7_sparse_bypass0`, 2026-12-21, other jobs on the machine | 1088 periods, `tclsh benches/budget/run.tcl build/extracted/comparator.spice 1088`, 2026-12-21, test runs beside it for part of the time |
+The lean comparator was timed under the settings used before the study (Ts/100, trtol 7, Sparse), under benches/stage_settings.inc as it stands (no cap, trtol 7, Sparse, bypass=1), and under the setting that the review of the device-budget change chose for the stage (the same without bypass). The previous comparator was run again under the last one on the same day, so that the two cells compare at one load.
 
-A first measurement (commit a79dfab, idle machine) gave 0.780 s a period with the old settings. The difference to 1.027 s is load on the machine, which is why the budget is kept in iterations and device counts.
+| figure | lean, Ts/100 | lean, stage settings with bypass | lean, without bypass | previous, without bypass |
+|---|---|---|---|---|
+| netlist | lean comparator of commit c368a6f, 31 devices | the same | the same | comparator of commit bd89368, 49 devices |
+| transistors | 223 | 223 | 223 | 343 |
+| time points a period | 128.0 | 54.9 | 54.9 | 57.8 |
+| iterations a period | 440.7 | 223.6 | 222.7 | 235.6 |
+| CPU a period | 0.384 s | 0.177 s | 0.193 s | 0.318 s |
+| CPU per transistor and iteration | 3.9 us | 3.5 us | 3.9 us | 3.9 us |
+
+Each run is `tclsh benches/budget/run.tcl NETLIST 1088 SETTING` (settings cap100_trtol7_sparse_bypass0, nocap_trtol7_sparse_bypass1 and nocap_trtol7_sparse_bypass0), each from a scratch copy of the project so that the runs could share the machine, on 2026-12-21 with four to seven other ngspice runs beside them. The previous cell's run used the deck of commit bd89368, without the shared gate.
+
+At the same setting the lean comparator takes 39 % off the CPU of a period, from fewer transistors and 5 % fewer iterations. The earlier measurements of the previous cell (commit eb738c5) gave 1.027 s a period at Ts/100 and 0.563 s under the stage settings, or 6.8 and 7.0 us per transistor and iteration, on a more heavily loaded machine. The rate per transistor and iteration moves with load by nearly a factor of two, which is why the budget is kept in iterations and device counts.
+
+### Decisions of the lean comparator
+
+The decision study of the settings (Simulation settings, Stand-in decisions) was repeated with the lean comparator and the shared gate: 128 periods at tt under every setting of the grid and under the reference (10 ps cap, trtol=1, Sparse, no bypass), with `tclsh benches/budget/decisions.tcl -netlist NETLIST -jobs 5` on 2026-12-21. The delays run from the ungated clock and so include the gate.
+
+| setting | decisions differing | near-trip delay error, worst and rms | time points | iterations | CPU a period |
+|---|---|---|---|---|---|
+| reference | | | 1574 | 3945 | 3.382 s |
+| Ts/100, trtol 7, Sparse | 0 | -145 ps, 76 ps | 127.9 | 440.3 | 0.449 s |
+| Ts/100, trtol 1, Sparse | 0 | -32 ps, 14 ps | 171.9 | 569.8 | 0.438 s |
+| Ts/20, trtol 7, Sparse | 0 | -140 ps, 75 ps | 62.4 | 244.9 | 0.162 s |
+| none, trtol 7, Sparse | 0 | -140 ps, 77 ps | 54.9 | 224.9 | 0.165 s |
+| none, trtol 7, Sparse, bypass | 0 | -140 ps, 77 ps | 55.0 | 225.9 | 0.157 s |
+| none, trtol 7, KLU | 0 | -140 ps, 77 ps | 54.9 | 224.9 | 0.155 s |
+| none, trtol 1, Sparse | 0 | -34 ps, 14 ps | 93.4 | 340.6 | 0.286 s |
+
+All 24 settings made all 896 decisions of the reference, KLU included, and every operating point converged. The rows left out differ from those shown by at most 8 ps in the delay errors. The worst near-trip error is always at x5 in period 13 (input 635 uV, 1022 ps in the reference). With trtol 7 the delays near the trip run 137 to 148 ps short, against 58 to 168 ps with the previous comparator, and trtol 1 keeps them within 36 ps. The stage latches every code half a period after sampling, so only a flipped decision would matter there. The reference took 433 CPU-seconds, against 1704 with the previous comparator.
+
+The study's first run with the lean comparator stalled: the shared job pool ran the 24 short runs one at a time behind the reference, because closing the pipe of a run blocked the event loop until that run ended. lib/tafso/jobs.tcl now reads ngspice's output through the pipe, and tests/jobs.test holds that short runs finish before a long one. The CPU figures of the earlier study are not affected, only its wall time.
 
 ## What it means for the stage
 
-At the stage settings the stand-in takes 235.7 iterations a period. A stage of 550 devices at that iteration count and 5 to 7 us per device and iteration costs 11.8 to 16.5 CPU-minutes a 1088-period run, against the 2-core bar of 7.5 and the 8-core bound of about 28. Two things will move that figure. The stage's integrators and DACs add steps at every DAC edge that the comparators alone do not have, and the lean comparator of the next issue takes the quantizer from 343 to at most 230 devices. The first full-stage run measures T, and until then the pending row tafso:ci_budget stays.
+Without bypass the lean stand-in takes 222.7 iterations a period. A stage of 550 devices at that iteration count costs 8.7 CPU-minutes a 1088-period run at the 3.9 us per device and iteration measured here, and 15.5 at the 7 us of the more loaded runs before, against the 2-core bar of 7.2 and the 8-core bound of about 28. The stage's integrators and DACs will add steps at every DAC edge that the comparators alone do not have. The first full-stage run measures T, and until then the pending row tafso:ci_budget stays.
 
 ## Current CI
 
