@@ -4,7 +4,7 @@
 .temp 27
 
 .param vdd=1.8 vcm=0.9 period=15.625n first=2n hold=10p
-.csparam period={period} first={first} supply={vdd} hold={hold}
+.csparam period={period} first={first} supply={vdd} hold={hold} common={vcm}
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
@@ -41,8 +41,8 @@ let after = first + 3*period - 0.2e-9
 let index = 0
 while index < 2
   let differential = inputs[index]
-  let plus = 0.9 + differential/2
-  let minus = 0.9 - differential/2
+  let plus = common + differential/2
+  let minus = common - differential/2
   alter vinp dc = $&plus
   alter vinn dc = $&minus
   alter vheldp dc = $&plus

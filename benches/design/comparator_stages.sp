@@ -15,8 +15,8 @@ vinn inn 0 {vcm - input/2}
 
 xdut inp inn clk en q qb vdd 0 comparator
 
-* The clock source drives the gated clock pin. Inner nets are probed by name: the schematic's as xdut.NET, the flat extracted
-* netlist keeps the same names.
+* The clock source drives the gated clock pin. Inner nets are probed by name:
+* the schematic's as xdut.NET, the flat extracted netlist keeps the same names.
 .control
 set noaskquit
 set num_threads=1
