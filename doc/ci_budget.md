@@ -151,6 +151,8 @@ Without bypass the lean stand-in takes 222.7 iterations a period. A stage of 550
 
 Today the only transient in CI is the comparator_offset row. The clean-clone run of commit a79dfab (`bash .ci/run` with an empty HOME, 8 cores) took 234 s in all: 7 s of installing, 17 s of tests and 210 s of sign-off, of which 206 s were the 90 offset runs.
 
+With the lean comparator and the bisection bench, the clean-clone run of commit 0fa9850 (`bash .ci/run` with an empty HOME, 8 cores, 2026-12-21) took 169 s in all: 7 s of installing, 119 s of tests and 43 s of sign-off, of which the spec check took 25 s. The clean-clone run of commit bd89368, before this change, took 410 s in all. The 90 offset runs now cost about 2.2 CPU-minutes. The tests added with the lean comparator run two ngspice decks (the kickback check of tests/design_runner.test, about 12 CPU-seconds) and a stand-in for ngspice in tests/jobs.test (about 4 s of wall time).
+
 ## OTA loop bench
 
 The ota_loop rows add 9 AC runs (tt, ss and ff, each at -40, 27 and 85 C), each of four copies of the extracted OTA and one operating point and two sweeps. No transient runs, so the step rules of the stage do not apply. One run of the extracted cell at tt, 27 C took 8.3 s of wall time and 10.1 s of user time on an idle machine (the run folder of signoff's spec check, rerun by hand with ngspice), of which about 7 s is reading the models. The nine runs therefore cost about 1.5 CPU-minutes.

@@ -107,7 +107,7 @@ The bisection was also held against the ramp bench on one cell. On the extracted
 
 ## Results
 
-The sign-off of the lean comparator (`make signoff` on 2026-12-21, the extracted cell of commit c368a6f) ran 30 seeds at each corner.
+The sign-off of the lean comparator (`make signoff` on 2026-12-21, the extracted cell of commit c368a6f) ran 30 seeds at each corner, and the clean-clone run of commit 0fa9850 through .ci/run gave the same sigmas.
 
 | corner | offset sigma | offset mean | offset range | hysteresis_mv |
 |---|---|---|---|---|
