@@ -20,7 +20,7 @@ The fixed work is about 47 CPU-minutes: the comparator_offset and dac_mismatch r
 
 | part | CPU | run |
 |---|---|---|
-| comparator_offset, 90 runs | 2.2 min (26 min with the ramp bench and the previous comparator) | comparator offset note, Cost |
+| comparator_offset, 90 runs | 2.2 min, 1.2 to 1.6 s a run (26 min and 9.5 to 18.5 s a run with the ramp bench and the previous comparator) | comparator offset note, Cost |
 | ota_loop, 9 AC runs | 1.5 min | OTA loop bench, below |
 | gm_model and gbw_model, 6 runs | 8 s | model benches, below |
 | one fault's copy, rebuild of every cell and extraction of the comparator | 11 s (copy 0.04 s, `make cells layout` 7.3 s, `signoff extract` of the comparator 3.2 s) | a copy of the working tree (git ls-files), `patch -p1 < tests/faults/ota_pair_quartered.patch`, each step under /usr/bin/time, 2026-12-21 |
