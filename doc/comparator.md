@@ -122,6 +122,7 @@ With en low, clkg held low and the inputs stepping by 10 mV every half period, t
 - Decision time: two decks agree at ss on the extracted cell with 10 mV input, 1.09 ns from the timing deck (alternating input) and 1.10 ns from the stages deck (fixed input).
 - Input capacitance: after the decision the pair is in strong inversion, and its gate area of 2 um2 per side at 8.3 fF/um2 gives 16.6 fF before overlap and wiring, against 19.8 fF simulated at tt.
 - Kickback: a second copy of the cell in the same deck has each input held on 10 pF, and the charge that the capacitor gives up over the evaluation phase is the kickback. At tt and 10 mV it gives 9.59 fC against 9.51 fC from the source current on inp, and within 1 % at every corner. tests/design_runner.test repeats the comparison on the schematic at tt within 5 %, with the returned charge of the reset phase. As a hand figure, the channel charge of the pair in strong inversion is about Cox W L (VGS - VT) = 8.3 fF/um2 x 2 um2 x 0.5 V = 8.3 fC a side, before overlap.
+- Clock pin current: 28 fC a period at tt is 15.6 fF at 1.8 V. The gates of the tail (3.0/0.15 um) and the four reset pfets (0.5/0.15 um) hold about 6 fF of oxide at 8.3 fF/um2, their overlaps about 2.5 fF at the nfet model's 0.245 fF/um a side, and the clkg wiring 7.2 fF in the extraction, about 16 fF in all.
 - Sleep current: the operating point and the charge meter of the sleep deck agree (0.3529 and 0.3529 nA at ff, 85 C). No hand calculation was made. The power-down row will measure the quantizer in the stage.
 
 ## Runs
