@@ -62,7 +62,7 @@ The root sum of squares is 4.90 mV at tt, 4.96 mV at ss and 4.85 mV at ff. Two f
 
 ### Speed and current
 
-With the smaller pair the latch nodes carry less capacitance, and the long latch pfets of the previous cell (4.0/0.5 um) became the slowest part of the regeneration. With them, the decision at ss and 1 mV took 2.21 ns on the extracted cell, over the 2 ns limit. Four variants were extracted and timed at ss (`tclsh benches/design/comparator.tcl timing -corner ss -netlist build/extracted/comparator.spice`, each in a scratch copy of the project):
+With the smaller pair the latch nodes carry less capacitance, and the long latch pfets of the previous cell (4.0/0.5 um) became the slowest part of the regeneration. With them, the decision at ss and 1 mV took 2.21 ns on the extracted cell, over the 2 ns limit. Five variants were extracted and timed at ss (`tclsh benches/design/comparator.tcl timing -corner ss -netlist build/extracted/comparator.spice`, each in a scratch copy of the project):
 
 | Change from the first lean sizes | 1 mV at ss (ns) | 10 mV at ss (ns) | supply at ss (uA) |
 |---|---|---|---|
