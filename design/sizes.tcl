@@ -60,3 +60,53 @@ dict set sizes gm_unit p_fix       {model pfet_01v8        w 8.75  l 4   nf 1}
 dict set sizes gm_unit casc_p      {model pfet_01v8_lvt    w 16    l 0.5 nf 1}
 dict set sizes gm_unit casc_bias_p {model pfet_01v8_lvt    w 1     l 4   nf 1}
 dict set sizes gm_unit casc_bias_n {model nfet_01v8        w 0.42  l 16  nf 1}
+
+# BIAS
+# Each mirror pair shares its l, so its ratio is set by w alone. The start-up
+# sense and the limiters only need rough ratios, and DLS and DLP, which differ
+# in l from their lines, are trimmed by RG on the Gm run. The replica's
+# level shift, shift sinks, core and it diode are the unit transconductor's own
+# groups, so that the replica cannot drift from the unit.
+dict set sizes bias core_p      {model pfet_01v8_lvt     w 16   l 2    nf 1}
+dict set sizes bias core_n      {model nfet_01v8_lvt     w 16   l 1    nf 1}
+dict set sizes bias pnp         {model pnp_05v5_W3p40L3p40 w 3.4 l 3.4 nf 1}
+dict set sizes bias ptat_r      {model res_high_po_0p35  w 0.35 l 14.4 nf 1}
+dict set sizes bias vbe_p       {model pfet_01v8_lvt     w 32   l 1    nf 1}
+dict set sizes bias vbe_n       {model nfet_01v8_lvt     w 24   l 1    nf 1}
+dict set sizes bias vbe_r       {model res_high_po_0p35  w 0.35 l 140  nf 4}  ;# four segments of 35 um
+dict set sizes bias sum_p       {model pfet_01v8_lvt     w 6.2  l 2    nf 1}
+dict set sizes bias sum_n       {model nfet_01v8         w 2    l 1    nf 1}
+dict set sizes bias line_n      {model nfet_01v8         w 4    l 1    nf 1}
+dict set sizes bias line_p      {model pfet_01v8_lvt     w 8    l 1    nf 1}
+dict set sizes bias filter_r    {model res_high_po_0p35  w 0.35 l 60   nf 2}  ;# two segments of 30 um
+dict set sizes bias filter_c    {model cap_mim_m3_1      w 6    l 6    nf 1}
+dict set sizes bias out_ref     {model pfet_01v8_lvt     w 4    l 1    nf 1}  ;# dac and ladder
+dict set sizes bias out_ota_n   {model pfet_01v8_lvt     w 4.47 l 1    nf 1}
+dict set sizes bias out_gm_b    {model pfet_01v8_lvt     w 0.76 l 1    nf 1}
+dict set sizes bias out_ota_p   {model nfet_01v8         w 2.67 l 1    nf 1}
+dict set sizes bias start_sense {model pfet_01v8_lvt     w 8    l 0.5  nf 1}
+dict set sizes bias start_sink  {model nfet_01v8         w 1.26 l 18   nf 1}  ;# two in series
+dict set sizes bias start_pull  {model pfet_01v8_hvt     w 0.42 l 0.15 nf 1}
+dict set sizes bias start_push  {model pfet_01v8         w 3    l 0.5  nf 1}
+dict set sizes bias pull_p      {model pfet_01v8_hvt     w 0.42 l 0.15 nf 1}
+dict set sizes bias pull_n      {model nfet_01v8         w 0.42 l 0.15 nf 1}
+dict set sizes bias logic_p     {model pfet_01v8_hvt     w 0.84 l 0.15 nf 1}
+dict set sizes bias logic_n     {model nfet_01v8         w 0.42 l 0.15 nf 1}
+dict set sizes bias cm_top      {model res_high_po_0p35  w 0.35 l 70   nf 2}
+dict set sizes bias cm_bottom   {model res_high_po_0p35  w 0.35 l 91   nf 2}
+dict set sizes bias cm_switch   {model nfet_01v8         w 2    l 0.15 nf 1}
+dict set sizes bias offset_n    {model nfet_01v8         w 0.53 l 2    nf 1}
+dict set sizes bias offset_p    {model pfet_01v8_lvt     w 1.07 l 2    nf 1}
+dict set sizes bias compare_n   {model nfet_01v8         w 8    l 2    nf 1}
+dict set sizes bias target_n    {model nfet_01v8         w 2.46 l 1    nf 1}
+dict set sizes bias loop_c      {model cap_mim_m3_1      w 10   l 10   nf 1}
+dict set sizes bias it_p        {model pfet_01v8_lvt     w 2    l 2    nf 1}
+dict set sizes bias it_limit    {model pfet_01v8_lvt     w 2    l 1    nf 1}
+dict set sizes bias resupply_p  {model pfet_01v8_lvt     w 8    l 2    nf 1}
+dict set sizes bias resupply_out {model pfet_01v8_lvt    w 7.4  l 2    nf 1}
+dict set sizes bias ready_p     {model pfet_01v8_lvt     w 6    l 1    nf 1}
+dict set sizes bias ready_reference {model pfet_01v8_lvt w 5.28 l 1   nf 1}
+dict set sizes bias ready_n     {model nfet_01v8         w 6    l 2    nf 1}
+dict set sizes bias ready_low   {model nfet_01v8         w 5    l 0.15 nf 1}
+dict set sizes bias ready_up    {model pfet_01v8_hvt     w 0.42 l 0.3  nf 1}
+dict set sizes bias ready_hold  {model pfet_01v8_hvt     w 0.42 l 4    nf 1}

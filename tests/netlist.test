@@ -26,6 +26,39 @@ test netlist-gm-unit-ports {the unit's ports are in the order the layout labels 
     regexp -line -inline {^\.subckt gm_unit .*$} [::tafso::netlist::write gm_unit]
 } -result {{.subckt gm_unit inp inn outp outn ib it vdd vss}}
 
+test netlist-committed-bias {cells/bias.spice is what the writer gives for design/sizes.tcl} -body {
+    set handle [open [file join $test_root cells bias.spice] r]
+    set committed [read $handle]
+    close $handle
+    expr {$committed eq [::tafso::netlist::write bias]}
+} -result 1
+
+test netlist-bias-ports {the bias's ports are in the order the layout labels them} -body {
+    regexp -line -inline {^\.subckt bias .*$} [::tafso::netlist::write bias]
+} -result {{.subckt bias en ready dac ladder ota_ibn ota_ibp gm_ib gm_it vdd vss}}
+
+test netlist-bias-replica {the replica's shift resistors, sinks and core are the unit's own sizes} -body {
+    set unit [::tafso::netlist::write gm_unit]
+    set bias [::tafso::netlist::write bias]
+    set same {}
+    foreach name {RSP_0 SSP_0 CP_0} {
+        regexp -line "^X$name \\S+ \\S+ \\S+ (.*)$" $unit -> in_unit
+        regexp -line "^X$name \\S+ \\S+ \\S+ (.*)$" $bias -> in_bias
+        lappend same [expr {$in_unit eq $in_bias}]
+    }
+    set same
+} -result {1 1 1}
+
+test netlist-pnp {one pnp line per device with collector and base on vss, and another model fails} -body {
+    list [::tafso::netlist::pnp Q8 q8e 2 {model pnp_05v5_W0p68L0p68 w 0.68 l 0.68 nf 1}] \
+        [catch {::tafso::netlist::pnp Q1 ea 1 {model nfet_01v8 w 1 l 1 nf 1}} message] $message
+} -result [list "XQ8_0 vss vss q8e sky130_fd_pr__pnp_05v5_W0p68L0p68\nXQ8_1 vss vss q8e sky130_fd_pr__pnp_05v5_W0p68L0p68" 1 {Q1: nfet_01v8 is not a pnp}]
+
+test netlist-bias-devices {the bias has nine pnps and 93 devices in all} -body {
+    set bias [::tafso::netlist::write bias]
+    list [llength [regexp -all -inline -line {^XQ\S+ vss vss} $bias]] [llength [regexp -all -inline -line {^X} $bias]]
+} -result {9 93}
+
 test netlist-resistor {a res_high_po line takes the length only, and another model fails} -body {
     list [::tafso::netlist::resistor RT vdd vcp vss {model res_high_po_0p35 w 0.35 l 40 nf 1}] \
         [catch {::tafso::netlist::resistor RT vdd vcp vss {model nfet_01v8 w 1 l 1 nf 1}} message] $message
@@ -91,10 +124,11 @@ test netlist-nokit-model {a model that the kit lacks fails, naming the cell, gro
     ::tafso::netlist::write comparator [case_path sizes_nokit.tcl]
 } -returnCodes error -result {size of comparator pair: sky130A has no model nokit_nfet}
 
-test netlist-kit-model {the kit's transistor, resistor and capacitor models pass, in any cell of the same sizes file} -body {
+test netlist-kit-model {the kit's transistor, pnp, resistor and capacitor models pass, in any cell of the same sizes file} -body {
     list [::tafso::netlist::check_models [dict create c [dict create \
             n {model nfet_01v8 w 1 l 0.15 nf 1} p {model pfet_01v8_hvt w 1 l 0.15 nf 1} \
-            r {model res_high_po_0p35 w 0.35 l 40 nf 1} k {model cap_mim_m3_1 w 16 l 16 nf 1}]] c] \
+            r {model res_high_po_0p35 w 0.35 l 40 nf 1} k {model cap_mim_m3_1 w 16 l 16 nf 1} \
+            q {model pnp_05v5_W0p68L0p68 w 0.68 l 0.68 nf 1}]] c] \
         [::tafso::netlist::check_models [::tafso::sizes::load [case_path sizes_nokit.tcl]] ota]
 } -result {{} {}}
 

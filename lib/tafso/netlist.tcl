@@ -240,6 +240,148 @@ proc ::tafso::netlist::gm_unit {sizes} {
     return "[join $out \n]\n"
 }
 
+# Vertical pnp of the kit, collector and base on vss: one line per device, as
+# the layout draws them.
+proc ::tafso::netlist::pnp {name emitter count device} {
+    set model [dict get $device model]
+    if {![string match pnp_* $model]} {
+        error "$name: $model is not a pnp"
+    }
+    set lines {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lines "X${name}_$index vss vss $emitter sky130_fd_pr__$model"
+    }
+    return [join $lines \n]
+}
+
+proc ::tafso::netlist::bias {sizes} {
+    set groups {core_p core_n pnp ptat_r vbe_p vbe_n vbe_r sum_p sum_n line_n line_p filter_r filter_c
+        out_ref out_ota_n out_gm_b out_ota_p start_sense start_sink start_pull start_push pull_p pull_n
+        logic_p logic_n cm_top cm_bottom cm_switch offset_n offset_p compare_n target_n loop_c
+        it_p it_limit resupply_p resupply_out ready_p ready_reference ready_n ready_low ready_up ready_hold}
+    foreach group $groups {
+        set $group [::tafso::sizes::device $sizes bias $group]
+    }
+    foreach group {shift shift_sink core bias_n} {
+        set unit_$group [::tafso::sizes::device $sizes gm_unit $group]
+    }
+
+    set out [list [header bias] ".subckt bias en ready dac ladder ota_ibn ota_ibp gm_ib gm_it vdd vss"]
+
+    lappend out "* ENABLE"
+    lappend out [device IEP enb en vdd vdd $logic_p]
+    lappend out [device IEN enb en vss vss $logic_n]
+
+    lappend out "* DELTA-VBE CORE"
+    lappend out "* NA and NB hold ea and eb together, so R1 carries ln(8) UT."
+    lappend out [device PA vng vpg vdd vdd $core_p]
+    lappend out [device PB vpg vpg vdd vdd $core_p]
+    lappend out [device NA vng vng ea vss $core_n]
+    lappend out [device NB vpg vng eb vss $core_n]
+    lappend out [pnp Q1 ea 1 $pnp]
+    lappend out [pnp Q8 q8e 8 $pnp]
+    lappend out [resistor R1 eb q8e vss $ptat_r]
+
+    lappend out "* VBE BRANCH"
+    lappend out "* N3 runs at the current density of NA, so e3 sits at the VBE of Q1."
+    lappend out [device P3 v3 v3 vdd vdd $vbe_p]
+    lappend out [device N3 v3 vng e3 vss $vbe_n]
+    lappend out [resistor R3 e3 vss vss $vbe_r]
+
+    lappend out "* ZERO-TC SUM"
+    lappend out [device PP nz vpg vdd vdd $sum_p]
+    lappend out [device PC nz v3 vdd vdd $vbe_p]
+    lappend out [device NZ nz nz vss vss $sum_n]
+    lappend out [device NL vz nz vss vss $line_n]
+    lappend out [device PZ vz vz vdd vdd $line_p]
+
+    lappend out "* START-UP"
+    lappend out "* k falls after enable and SI lifts vng until the core's copy in SP pulls k up."
+    lappend out [device SP k vpg vdd vdd $start_sense]
+    lappend out [device SN k en sn vss $start_sink]
+    lappend out [device SM sn en vss vss $start_sink]
+    lappend out [device SU k en vdd vdd $start_pull]
+    lappend out [device SI vng k vdd vdd $start_push]
+
+    lappend out "* SLEEP"
+    foreach net {vpg v3 vz vpb x rd} {
+        lappend out [device U[string toupper $net] $net en vdd vdd $pull_p]
+    }
+    foreach net {vng nz dn nt yd y} {
+        lappend out [device D[string toupper $net] $net enb vss vss $pull_n]
+    }
+
+    lappend out "* BIAS NODE"
+    lappend out [resistor RF vz vpb vss $filter_r]
+    lappend out [capacitor CF vdd vpb $filter_c]
+
+    lappend out "* OUTPUTS"
+    lappend out [device ODAC dac vpb vdd vdd $out_ref]
+    lappend out [device OLAD ladder vpb vdd vdd $out_ref]
+    lappend out [device OIBN ota_ibn vpb vdd vdd $out_ota_n]
+    lappend out [device OGIB gm_ib vpb vdd vdd $out_gm_b]
+    lappend out [device OIBP ota_ibp nz vss vss $out_ota_p]
+
+    lappend out "* REPLICA INPUT COMMON MODE"
+    lappend out [resistor RT vdd vcm vss $cm_top]
+    lappend out [resistor RB vcm rbs vss $cm_bottom]
+    lappend out [device RS rbs en vss vss $cm_switch]
+
+    lappend out "* REPLICA OF THE UNIT TRANSCONDUCTOR"
+    lappend out "* DLS and DLP move gp down and gn up by the same current, so the core sees a"
+    lappend out "* differential step of (DLS + DLP) R at the unit's own gate common mode."
+    lappend out [resistor RSP vcm gp vss $unit_shift]
+    lappend out [resistor RSN vcm gn vss $unit_shift]
+    lappend out [device SSP gp nt vss vss $unit_shift_sink]
+    lappend out [device SSN gn nt vss vss $unit_shift_sink]
+    lappend out [device CP x gp vdd vdd $unit_core]
+    lappend out [device CN dn gn vdd vdd $unit_core]
+    lappend out [device DLS gp nz vss vss $offset_n]
+    lappend out [device DLP gn vz vdd vdd $offset_p]
+
+    lappend out "* SHIFT CURRENT RETURN"
+    lappend out "* RN and RM copy the two shift sinks, and RA returns their current to vcm, so"
+    lappend out "* the divider carries no load, also while the shift current settles."
+    lappend out [device RN rd nt vss vss $unit_shift_sink]
+    lappend out [device RM rd nt vss vss $unit_shift_sink]
+    lappend out [device RD rd rd vdd vdd $resupply_p]
+    lappend out [device RA vcm rd vdd vdd $resupply_out]
+
+    lappend out "* GM LOOP"
+    lappend out "* x integrates I(CP) - I(CN) - I(RG): Gm settles where the difference current"
+    lappend out "* equals RG's share of the zero-TC current."
+    lappend out [device DN dn dn vss vss $compare_n]
+    lappend out [device MN x dn vss vss $compare_n]
+    lappend out [device RG x nz vss vss $target_n]
+    lappend out [capacitor CX vdd x $loop_c]
+
+    lappend out "* SHIFT CURRENT"
+    lappend out "* The limiters on vz cap it, so the loop cannot run the shift sinks out of"
+    lappend out "* saturation, where the replica's difference current collapses."
+    lappend out [device PT pt x vdd vdd $it_p]
+    lappend out [device PL nt vz pt vdd $it_limit]
+    lappend out [device MT nt nt vss vss $unit_bias_n]
+    lappend out [device OT ot x vdd vdd $it_p]
+    lappend out [device OL gm_it vz ot vdd $it_limit]
+
+    lappend out "* READY"
+    lappend out "* YA copies 90 % of the unfiltered line and YB the filtered one, so y rises"
+    lappend out "* once the filtered line carries 90 % of its final current."
+    lappend out [device YA yd vz vdd vdd $ready_reference]
+    lappend out [device YD yd yd vss vss $ready_n]
+    lappend out [device YN y yd vss vss $ready_n]
+    lappend out [device YB y vpb vdd vdd $ready_p]
+    lappend out "* I1N and I1P set the inverter's threshold low, where YN is already"
+    lappend out "* saturated, and YH holds y up once ready has risen."
+    lappend out [device I1P yb y vdd vdd $ready_up]
+    lappend out [device I1N yb y vss vss $ready_low]
+    lappend out [device YH y yb vdd vdd $ready_hold]
+    lappend out [device I2P ready yb vdd vdd $logic_p]
+    lappend out [device I2N ready yb vss vss $logic_n]
+    lappend out ".ends bias"
+    return "[join $out \n]\n"
+}
+
 # Device names of the kit, without the sky130_fd_pr__ prefix, from the .subckt
 # lines of the model files that every corner of sky130.lib.spice includes. The
 # fixed-width res_high_po resistors are defined in rescap, not in continuous.
@@ -259,6 +401,7 @@ proc ::tafso::netlist::kit_models {} {
         {continuous models_fet.spice}
         {continuous models_resistors.spice}
         {continuous models_capacitors.spice}
+        {continuous models_bjt.spice}
         {rescap sky130_fd_pr__model__res.model.spice}
     } {
         set path [file join $folder {*}$file]
@@ -296,7 +439,7 @@ proc ::tafso::netlist::check_models {sizes cell} {
 proc ::tafso::netlist::write {cell {sizes_path ""}} {
     set sizes [::tafso::sizes::load $sizes_path]
     if {[info commands ::tafso::netlist::$cell] eq ""
-            || $cell in {device resistor capacitor header write kit_models check_models}} {
+            || $cell in {device resistor capacitor pnp header write kit_models check_models}} {
         error "no netlist writer for cell '$cell'"
     }
     check_models $sizes $cell
