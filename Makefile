@@ -3,7 +3,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH   ?= tclsh
 CONFIG  := signoff/modulator.toml
 
-CELLS   := comparator ota gm_unit
+CELLS   := comparator ota gm_unit bias
 NETLISTS := $(CELLS:%=cells/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 

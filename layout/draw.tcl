@@ -114,16 +114,33 @@ proc draw::tap_column {kind x y1 y2} {
 
 # DEVICE GEOMETRY
 
+# Magic writes a cell in lambda (0.01 um) and leaves out the magscale line when
+# every coordinate of it lies on that grid, as for a finger of 5.33 um, so the
+# scale is read from the file rather than assumed.
 proc draw::read_mag {path} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
     set layers [dict create]
     set layer ""
+    set scale 2
+    set divisor 1
     foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {2 * $numerator}]
+            set divisor $denominator
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+            set area {}
+            foreach value [list $x1 $y1 $x2 $y2] {
+                if {$value * $scale % $divisor} {
+                    error "$path: a coordinate falls off the 5 nm grid"
+                }
+                lappend area [expr {$value * $scale / $divisor}]
+            }
+            dict lappend layers $layer $area
         }
     }
     return $layers
