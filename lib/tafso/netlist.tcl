@@ -283,7 +283,7 @@ proc ::tafso::netlist::bias {sizes} {
     lappend out [resistor R1 eb q8e vss $ptat_r]
 
     lappend out "* VBE BRANCH"
-    lappend out "* N3 runs at the current density of NA, so e3 sits at the VBE of Q1."
+    lappend out "* N3 runs near the current density of NA, so e3 sits at the VBE of Q1."
     lappend out [device P3 v3 v3 vdd vdd $vbe_p]
     lappend out [device N3 v3 vng e3 vss $vbe_n]
     lappend out [resistor R3 e3 vss vss $vbe_r]
@@ -341,7 +341,7 @@ proc ::tafso::netlist::bias {sizes} {
 
     lappend out "* SHIFT CURRENT RETURN"
     lappend out "* RN and RM copy the two shift sinks, and RA returns their current to vcm, so"
-    lappend out "* the divider carries no load, also while the shift current settles."
+    lappend out "* the divider carries almost no load, also while the shift current settles."
     lappend out [device RN rd nt vss vss $unit_shift_sink]
     lappend out [device RM rd nt vss vss $unit_shift_sink]
     lappend out [device RD rd rd vdd vdd $resupply_p]
@@ -365,8 +365,8 @@ proc ::tafso::netlist::bias {sizes} {
     lappend out [device OL gm_it vz ot vdd $it_limit]
 
     lappend out "* READY"
-    lappend out "* YA copies 90 % of the unfiltered line and YB the filtered one, so y rises"
-    lappend out "* once the filtered line carries 90 % of its final current."
+    lappend out "* YA copies 0.88 of the unfiltered line and YB the filtered one, so y rises"
+    lappend out "* once the filtered line carries more than 0.88 of the unfiltered one."
     lappend out [device YA yd vz vdd vdd $ready_reference]
     lappend out [device YD yd yd vss vss $ready_n]
     lappend out [device YN y yd vss vss $ready_n]

@@ -191,3 +191,5 @@ The whole suite took 154 s of wall time on 8 cores with a stand-in run beside it
 The bias adds the bench bias_wake to the sign-off: three transient runs of 1.5 us of the extracted cell (tt, ss and ff), for the project rows bias_ready and bias_ready_level. One run of the same deck on the schematic took 6.2 s of user time (`/usr/bin/time ngspice -b deck.sp` in the run folder of `tclsh benches/design/bias.tcl wake`, tt), model reading included, so the three runs add about 20 CPU-seconds. The fault bias_cap_times_ten_ready copies the project, rebuilds every cell, re-extracts them and runs the same three points. In `signoff run signoff/modulator.toml -j 8` the faults check, with the OTA's fault beside it, took 22 s of wall time and the whole run 49 s of wall time and 3.8 CPU-minutes. The design runner's kinds (temperature, startup, gm, noise, sleep) are design studies and do not run in CI. The tests that come with the bias, tests/bias_runner.test with its wake, start-up and noise runs and tests/leakage.test, add about 60 CPU-seconds (`/usr/bin/time tclsh tests/all.tcl` on the two files and tests/netlist.test, 60 s of user time).
 
 The cell has 93 devices in its schematic and in its extraction, against 30 in the plan's device budget. The replica of the unit's shift and core with its loop, its input divider and the return of the shift current (32 devices), the sleep pull devices (12) and the ready detector (9) account for most of the difference. In the stage's transient runs the bias is mostly static, but without bypass every device is evaluated at every iteration, so the 63 devices over budget cost about 11 % of a 550-device stage: 0.8 to 1.9 CPU-minutes of T at the stand-in's rates of 4 to 7 us per device and iteration and about 236 iterations a period. The cell takes about 123 uA of its own at tt and 155 uA at ff, 85 C (163 and 202 uA with the currents that its outputs deliver, from `tclsh benches/design/bias.tcl temperature`), so at tt it keeps the plan's 0.15 mA and costs nothing against the 3 mA row. The budget is on the pending list as tafso:bias:device_budget.
+
+The clean-clone run of commit b9431c3 (`bash .ci/run` with an empty HOME, 8 cores) took 194 s in all: 5 s of installing and the pending list, 134 s of tests and 55 s of sign-off, against 185 s for issue 9's final commit.
