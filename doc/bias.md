@@ -30,7 +30,7 @@ The DAC and ladder outputs carry one reference current each. The DAC, the quanti
 - **Sleep.** Enable low pulls the pfet gate lines (vpg, v3, vz, vpb, x, rd) to vdd and the nfet lines (vng, nz, dn, nt, yd, y) to vss, opens the divider of the replica's input common mode and takes ready low. Every pfet that sees vdd in sleep is hvt, or at l 0.5 um or more.
 - **Replica of the unit.** RSP, RSN, SSP, SSN, CP and CN are copies of the unit's level shift, shift sinks and core. The inputs of both sides sit on vcm, 0.565 vdd from the divider RT and RB. RN and RM copy the two shift sinks, and RA returns their current to vcm through RD, so the divider carries almost no load, also while the shift current settles. DLS and DLP move gp down and gn up by the same current, which puts a differential step of (DLS + DLP) times R on the core gates at the unit's own gate common mode and through the unit's own divider of the shift sinks' output conductance.
 - **Gm loop.** x integrates on CX the difference I(CP) - I(CN) less the current of RG. It sets the shift current through PT and MT, the unit's it diode, so Gm settles where Gm (DLS + DLP) R equals I(RG). All three come from the zero-TC lines, so Gm R is set by width ratios, and the width of RG sets Gm to 50 uA/V at tt. PL and OL limit the shift current to about twice its need. Without them the loop can run the shift sinks out of saturation, where the core's difference current collapses and x locks at its rail, as the first version of the loop did at its DC operating point.
-- **Ready.** YA copies 0.88 of the unfiltered line vz into the diode YD, YN mirrors it onto y, and YB sources the filtered line's copy against it. y rises once the filtered line carries more than 0.88 of the unfiltered one. I1N and I1P set the first inverter's threshold low, where YN is already saturated, and YH holds y up once ready has risen, so a falling line must drop by about 15 % to take ready low again.
+- **Ready.** YA copies 0.88 of the unfiltered line vz into the diode YD, YN mirrors it onto y, and YB sources the filtered line's copy against it. y rises once the filtered line carries more than 0.88 of the unfiltered one. I1N and I1P set the first inverter's threshold low, where YN is already saturated, and YH holds y up once ready has risen. YH carries about 1.5 uA against the 11 uA of YN at tt (a DC run of YH alone), so by hand the filtered line must fall to about 0.76 of its current to take ready low again. That release point was not simulated.
 
 The cell has 93 devices in the schematic: 63 transistors, nine pnps, 19 resistor segments and two capacitors. The extracted netlist has the same 93 devices and 406 wiring capacitors.
 
