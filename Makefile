@@ -3,13 +3,13 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH   ?= tclsh
 CONFIG  := signoff/modulator.toml
 
-CELLS   := comparator ota gm_unit bias
+CELLS   := comparator ota gm_unit bias dac
 NETLISTS := $(CELLS:%=cells/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all cells layout signoff test check pending budget clean
+.PHONY: all cells layout centroid signoff test check pending budget clean
 .DELETE_ON_ERROR:
 
 all: cells layout
@@ -31,8 +31,14 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl design/sizes.tcl
 	@test -s $@ || { tail -n 40 build/gds/$*.magic.txt; echo "layout/$*.tcl wrote no $@"; exit 1; }
 	@grep -E '^$*: .* um x .* um' build/gds/$*.magic.txt || true
 
+# LAYOUT CHECKS
+# The centroid check reads the GDS that sign-off reads. Sign-off takes only
+# command benches that simulate the extracted netlist, so it runs here.
+centroid: layout
+	bin/tafso centroid build/gds/dac.gds dac
+
 # SIGN-OFF
-signoff: cells layout
+signoff: cells layout centroid
 	signoff run $(CONFIG)
 
 pending:

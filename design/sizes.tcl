@@ -80,7 +80,7 @@ dict set sizes bias line_n      {model nfet_01v8         w 4    l 1    nf 1}
 dict set sizes bias line_p      {model pfet_01v8_lvt     w 8    l 1    nf 1}
 dict set sizes bias filter_r    {model res_high_po_0p35  w 0.35 l 60   nf 2}  ;# two segments of 30 um
 dict set sizes bias filter_c    {model cap_mim_m3_1      w 6    l 6    nf 1}
-dict set sizes bias out_ref     {model pfet_01v8_lvt     w 4    l 1    nf 1}  ;# dac and ladder
+dict set sizes bias out_ref     {model pfet_01v8_lvt     w 4    l 1    nf 1}  ;# dac, dac_p and ladder
 dict set sizes bias out_ota_n   {model pfet_01v8_lvt     w 4.47 l 1    nf 1}
 dict set sizes bias out_gm_b    {model pfet_01v8_lvt     w 0.76 l 1    nf 1}
 dict set sizes bias out_ota_p   {model nfet_01v8         w 2.67 l 1    nf 1}
@@ -110,3 +110,31 @@ dict set sizes bias ready_n     {model nfet_01v8         w 6    l 2    nf 1}
 dict set sizes bias ready_low   {model nfet_01v8         w 5    l 0.15 nf 1}
 dict set sizes bias ready_up    {model pfet_01v8_hvt     w 0.42 l 0.3  nf 1}
 dict set sizes bias ready_hold  {model pfet_01v8_hvt     w 0.42 l 4    nf 1}
+
+# DAC
+# The kit's models stop at l 20 um, so an n source is four devices in series
+# and a p source two, for the 80 and 40 um of channel that the matching needs.
+# The devices of a source sit at mirror positions of its array, so that each
+# source's centroid is the array's centre.
+# The diodes are three sources in parallel and take the bias's 8.5 uA, so a
+# unit carries a third of it. DAC2's units are DAC1's n sources, and its two
+# p returns give back their mean current, 3.5 units a side.
+dict set sizes dac unit_n   {model nfet_01v8     w 6    l 20   nf 1}
+dict set sizes dac unit_p   {model pfet_01v8     w 30   l 20   nf 1}
+dict set sizes dac diode_n  {model nfet_01v8     w 6    l 20   nf 3}
+dict set sizes dac diode_p  {model pfet_01v8     w 30   l 20   nf 3}
+dict set sizes dac feed_n   {model nfet_01v8     w 24   l 4    nf 1}
+dict set sizes dac feed_copy {model nfet_01v8    w 23.3 l 4    nf 1}  ;# 3 % under feed_n, see DAC note
+dict set sizes dac return_p {model pfet_01v8     w 51.2 l 20   nf 1}  ;# 3.5 p sources, less 2.5 % for its single 20 um channel
+dict set sizes dac steer_n  {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+dict set sizes dac steer_p  {model pfet_01v8_lvt w 0.84 l 0.35 nf 1}
+dict set sizes dac park_n   {model nfet_01v8_lvt w 8    l 0.15 nf 1}
+dict set sizes dac park_p   {model pfet_01v8_lvt w 2    l 2    nf 1}
+dict set sizes dac hold_n   {model pfet_01v8_lvt w 0.42 l 1    nf 1}  ;# passes gn, near 1.05 V at 1.62 V
+dict set sizes dac hold_p   {model nfet_01v8     w 0.42 l 1    nf 1}
+dict set sizes dac park_diode_n {model pfet_01v8_lvt w 4  l 0.35 nf 1}  ;# carries the n diode's current
+dict set sizes dac park_diode_p {model nfet_01v8   w 2    l 0.35 nf 1}
+dict set sizes dac dump_n   {model nfet_01v8     w 1    l 0.15 nf 1}
+dict set sizes dac dump_p   {model pfet_01v8     w 1    l 0.35 nf 1}
+dict set sizes dac logic_n  {model nfet_01v8     w 0.42 l 0.15 nf 1}
+dict set sizes dac logic_p  {model pfet_01v8_hvt w 0.84 l 0.15 nf 1}

@@ -115,7 +115,7 @@ Second review
 These cases were found by reading the plan. The first two were checked with the shortest simulation
 that could show them, the third by arithmetic. The rule that follows from each is written here as the
 block's requirement, and a case stays on the pending list until its block and bench are built. The OTA
-of case 2 is built.
+of case 2 and the DAC of case 1 are built.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,14 @@ of case 2 is built.
        DAC running into a dump node in sleep would cost about 46 uA and break the 2 uA power-down row,
        so it is not an option. The DAC and bias issue simulates the chosen scheme at every corner before
        the DAC is drawn, with the hold droop over a long sleep.
-     - Not built yet. Pending: tafso:review:dac_gate_recharge.
+     - Built: the DAC holds gn and gp through sleep behind HN and HP and parks every drain,
+       its diodes' included, and runs the diodes into the rails from enable to ready (DAC note,
+       Sleep and wake). Runs: `tclsh benches/design/dac.tcl short|long|first|droop` at tt, ss
+       and ff. After 1 us of sleep DAC1 is within 1 % 109 to 173 ns after enable on the
+       schematic and 116 to 200 ns on the extracted cells. The lines hold DAC1 within 1 % for
+       0.68 s at ss, 85 C, and after a second there DAC1 is within 1 % 276 ns after enable.
+       The first enable after power-up takes 10 to 14.4 us. The stage's ready must wait for
+       the DAC, which no cell does yet: pending tafso:dac:ready_wait and tafso:dac:first_enable.
    * - 2
      - The OTA phase-margin bench uses a heavier load than the integrator
      - Holds. A single-stage macromodel with a fixed 350 MHz second pole, set to 200 MHz in the

@@ -605,6 +605,7 @@ if {[catch {
         [draw::group_items YB $ready_p vpb y vdd] \
         [draw::group_items OGIB $out_gm_b vpb gm_ib vdd] \
         [draw::group_items OIBN $out_ota_n vpb ota_ibn vdd] \
+        [draw::group_items ODP $out_ref vpb dac_p vdd] \
         [draw::group_items ODAC $out_ref vpb dac vdd] \
         [draw::group_items OLAD $out_ref vpb ladder vdd] \
         [draw::tap_item TNB ntap vdd] \
@@ -627,9 +628,10 @@ if {[catch {
         [dict create gate_side bottom items $p_row well nwell tap_below {ptap vss}]]
     # Columns left to right, in the order that took the fewest tracks. vpb and
     # x stand outermost, beside CF and CX; v3 has to fall over P3 and N3, nz
-    # over PC, and vng and vpg over NA and NB, which bias::drop checks.
-    set columns {vpb k vpg vz ota_ibp yd y yb v3 ready vss vng en nz gm_ib ota_ibn enb gp dac gm_it vcm rbs ladder dn nt rd gn x}
-    set ports {en ready dac ladder ota_ibn ota_ibp gm_ib gm_it vdd vss}
+    # over PC, and vng and vpg over NA and NB, which bias::drop checks. dac_p
+    # shares the column of gp, which ends below the p row.
+    set columns {vpb k vpg vz ota_ibp yd y yb v3 ready vss vng en nz gm_ib ota_ibn enb {gp dac_p} dac gm_it vcm rbs ladder dn nt rd gn x}
+    set ports {en ready dac dac_p ladder ota_ibn ota_ibp gm_ib gm_it vdd vss}
 
     set half_width [expr {[bias::core_width $groups] / 2}]
     lassign [draw::build bias $rows $columns vss vdd $ports {} [list bias::passives $groups $half_width]] width height

@@ -57,8 +57,9 @@ test bias-runner-broken-netlist {a netlist without the cell makes ngspice fail, 
 # WAKE
 # The full-scale voltage is printed by the deck from its own two measurements,
 # and recomputed here from the printed current and resistance, which catches a
-# wrong unit or a swapped ratio in the deck.
-test bias-runner-wake {the wake run at tt is ready within the plan's 200 ns, at 90 % or more of the final current} -body {
+# wrong unit or a swapped ratio in the deck. dac_p is a copy of dac on the same
+# line, so a ratio far from 1 means a sign or a receiver gone wrong.
+test bias-runner-wake {the wake run at tt is ready within the plan's 200 ns, at 90 % or more of the final current, with dac_p a copy of dac} -body {
     lassign [run_runner wake -corner tt -out [file join $folder wake]] status output
     if {$status} {
         error $output
@@ -67,8 +68,10 @@ test bias-runner-wake {the wake run at tt is ready within the plan's 200 ns, at 
     set product [expr {[dict get $run reference_ua] * [dict get $run matched_kohm] * 1e-3}]
     list [expr {[dict get $run ready_ns] > 50 && [dict get $run ready_ns] < 200}] \
         [expr {[dict get $run ready_level] >= 0.9 && [dict get $run ready_level] < 1.05}] \
-        [expr {abs($product / [dict get $run fullscale_v] - 1) < 2e-3}]
-} -result {1 1 1}
+        [expr {abs($product / [dict get $run fullscale_v] - 1) < 2e-3}] \
+        [expr {abs([dict get $run dac_p_ratio] - 1) < 0.02}] \
+        [expr {abs([dict get $run dac_p_ua] / [dict get $run reference_ua] / [dict get $run dac_p_ratio] - 1) < 2e-3}]
+} -result {1 1 1 1 1}
 
 # START-UP
 test bias-runner-startup {every initial state reaches the wake run's currents at tt} -body {

@@ -63,4 +63,53 @@ test jobs-bad-limit {a job limit below 1 fails} -body {
     ::tafso::jobs::run {} 0
 } -returnCodes error -result {bad job limit 0}
 
+# OPTIONS
+test jobs-options {given options replace their defaults} -body {
+    ::tafso::jobs::options {-corner all -jobs 3} {-jobs 2}
+} -result {-corner all -jobs 2}
+
+test jobs-options-unknown {an option without a default fails} -body {
+    ::tafso::jobs::options {-corner all} {-corners tt}
+} -returnCodes error -result {unknown option -corners}
+
+test jobs-options-odd {a name without a value fails} -body {
+    ::tafso::jobs::options {-corner all} {-corner}
+} -returnCodes error -result {options come in pairs}
+
+test jobs-chosen {all gives the three sign-off corners, a name itself, and another name fails} -body {
+    list [::tafso::jobs::chosen all] [::tafso::jobs::chosen ss] [catch {::tafso::jobs::chosen nokit}]
+} -result {{tt ss ff} ss 1}
+
+# MODEL HEADER
+test jobs-header-ss {the ss header takes the ss fets and the high resistors and capacitors} -body {
+    set header [::tafso::jobs::header {process ss res high cap high rescap res_high__cap_high}]
+    list [regexp {parameters_fet_ss\.spice} $header] [regexp {parameters_res_high\.spice} $header] \
+        [regexp {corners/ss\.spice} $header] [regexp {rescap/res_high__cap_high__lin\.spice} $header] \
+        [regexp {MC_MM_SWITCH=0} $header] [regexp {_tt} $header]
+} -result {1 1 1 1 1 0}
+
+test jobs-header-missing {a corner without its capacitor corner fails} -body {
+    ::tafso::jobs::header {process ss res high rescap res_high__cap_high}
+} -returnCodes error -result {corner has no cap}
+
+test jobs-header-no-kit {no PDK_ROOT fails} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    try {
+        ::tafso::jobs::header {process tt res nom cap nom rescap res_typical__cap_typical}
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+} -returnCodes error -result {PDK_ROOT is not set}
+
+test jobs-spiceinit {the run folder gets one thread and the kit's compatibility mode} -body {
+    set folder [file join $scratch init]
+    file mkdir $folder
+    ::tafso::jobs::spiceinit $folder
+    set handle [open [file join $folder .spiceinit] r]
+    set text [read $handle]
+    close $handle
+    list [regexp -line {^set num_threads=1$} $text] [regexp -line {^set ngbehavior=hsa$} $text]
+} -result {1 1}
+
 cleanupTests

@@ -35,7 +35,7 @@ test netlist-committed-bias {cells/bias.spice is what the writer gives for desig
 
 test netlist-bias-ports {the bias's ports are in the order the layout labels them} -body {
     regexp -line -inline {^\.subckt bias .*$} [::tafso::netlist::write bias]
-} -result {{.subckt bias en ready dac ladder ota_ibn ota_ibp gm_ib gm_it vdd vss}}
+} -result {{.subckt bias en ready dac dac_p ladder ota_ibn ota_ibp gm_ib gm_it vdd vss}}
 
 test netlist-bias-replica {the replica's shift resistors, sinks and core are the unit's own sizes} -body {
     set unit [::tafso::netlist::write gm_unit]
@@ -49,15 +49,22 @@ test netlist-bias-replica {the replica's shift resistors, sinks and core are the
     set same
 } -result {1 1 1}
 
+test netlist-bias-dac-copy {ODP is ODAC's device on the filtered line, with dac_p as its drain} -body {
+    set bias [::tafso::netlist::write bias]
+    regexp -line {^XODAC_0 dac (.*)$} $bias -> dac
+    regexp -line {^XODP_0 dac_p (.*)$} $bias -> dac_p
+    list [expr {$dac eq $dac_p}] [lindex $dac_p 0]
+} -result {1 vpb}
+
 test netlist-pnp {one pnp line per device with collector and base on vss, and another model fails} -body {
     list [::tafso::netlist::pnp Q8 q8e 2 {model pnp_05v5_W0p68L0p68 w 0.68 l 0.68 nf 1}] \
         [catch {::tafso::netlist::pnp Q1 ea 1 {model nfet_01v8 w 1 l 1 nf 1}} message] $message
 } -result [list "XQ8_0 vss vss q8e sky130_fd_pr__pnp_05v5_W0p68L0p68\nXQ8_1 vss vss q8e sky130_fd_pr__pnp_05v5_W0p68L0p68" 1 {Q1: nfet_01v8 is not a pnp}]
 
-test netlist-bias-devices {the bias has nine pnps and 93 devices in all} -body {
+test netlist-bias-devices {the bias has nine pnps and 94 devices in all} -body {
     set bias [::tafso::netlist::write bias]
     list [llength [regexp -all -inline -line {^XQ\S+ vss vss} $bias]] [llength [regexp -all -inline -line {^X} $bias]]
-} -result {9 93}
+} -result {9 94}
 
 test netlist-resistor {a res_high_po line takes the length only, and another model fails} -body {
     list [::tafso::netlist::resistor RT vdd vcp vss {model res_high_po_0p35 w 0.35 l 40 nf 1}] \

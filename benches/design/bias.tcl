@@ -4,11 +4,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root lib]
 package require tafso
 
-set corners {
-    tt {process tt vdd 1.8  temp 27  rescap res_typical__cap_typical res nom cap nom}
-    ss {process ss vdd 1.62 temp 85  rescap res_high__cap_high res high cap high}
-    ff {process ff vdd 1.95 temp -40 rescap res_low__cap_low res low cap low}
-}
+set corners $::tafso::jobs::corners
 set decks {
     wake benches/bias_wake.sp
     temperature benches/bias_wake.sp
@@ -36,52 +32,22 @@ proc fail {message} {
 interp alias {} slurp {} ::tafso::settings::slurp
 interp alias {} spit {} ::tafso::settings::spit
 
-# Model includes as signoff writes them for a corner
-proc header {corner} {
-    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set process [dict get $corner process]
-    set rescap [dict get $corner rescap]
-    set lines {
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
-        ".param process_mc_factor=1" ".param mismatch_factor=1"
-    }
-    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_[dict get $corner res].spice \
-            continuous/parameters_cap_[dict get $corner cap].spice continuous/models_global.spice \
-            continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice \
-            continuous/models_resistors.spice continuous/models_capacitors.spice corners/$process.spice \
-            corners/$process/specialized_cells.spice rescap/$rescap.spice rescap/${rescap}__lin.spice] {
-        lappend lines ".include [file join $kit $file]"
-    }
-    return [join $lines \n]
-}
 
 # OPTIONS
 set arguments [lassign $argv kind]
 if {![dict exists $decks $kind]} {
     fail "usage: tclsh benches/design/bias.tcl [join [dict keys $decks] |] ?-corner tt|ss|ff|all? ?-netlist FILE? ?-unit FILE? ?-out DIR? ?-jobs N?"
 }
-set options [dict create -corner all -jobs 4 -netlist [file join $root cells bias.spice] \
+set defaults [dict create -corner all -jobs 4 -netlist [file join $root cells bias.spice] \
     -unit [file join $root cells gm_unit.spice] -out [file join $root build design bias]]
-if {[llength $arguments] % 2} {
-    fail "options come in pairs"
-}
-foreach {name value} $arguments {
-    if {![dict exists $options $name]} {
-        fail "unknown option $name"
-    }
-    dict set options $name $value
+if {[catch {::tafso::jobs::options $defaults $arguments} options]} {
+    fail $options
 }
 if {![info exists ::env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
 }
-set chosen [dict get $options -corner]
-if {$chosen eq "all"} {
-    set chosen [dict keys $corners]
-}
-foreach corner $chosen {
-    if {![dict exists $corners $corner]} {
-        fail "unknown corner $corner"
-    }
+if {[catch {::tafso::jobs::chosen [dict get $options -corner]} chosen]} {
+    fail $chosen
 }
 foreach key {-netlist -unit} {
     if {![file readable [dict get $options $key]]} {
@@ -120,14 +86,20 @@ dict for {name run} $runs {
     set vdd [dict get $setting vdd]
     set lines [split $template \n]
     set body [lrange $lines 1 end]
-    set text [join [list [lindex $lines 0] [header $setting] ".temp $temperature" ".param vdd=$vdd" \
+    set text [join [list [lindex $lines 0] [::tafso::jobs::header $setting] ".temp $temperature" ".param vdd=$vdd" \
         ".include [file normalize [dict get $options -netlist]]" \
         ".include [file normalize [dict get $options -unit]]" {*}$body] \n]
     if {$kind eq "sleep"} {
         if {![regsub {(?n)^venable en 0 .*$} $text "venable en 0 0" text]} {
             fail "no enable source in [dict get $decks $kind]"
         }
-        regsub {(?s)\.control.*\.endc} $text ".control\nop\nlet supply_ua = -i(vsupply) * 1e6\nprint supply_ua\n.endc" text
+        set report [join {
+            "let supply_ua = -i(vsupply) * 1e6"
+            "let reference_na = i(vdac) * 1e9"
+            "let dac_p_na = i(vdacp) * 1e9"
+            "print supply_ua reference_na dac_p_na"
+        } \n]
+        regsub {(?s)\.control.*\.endc} $text ".control\nop\n$report\n.endc" text
     }
     if {$state ne ""} {
         set conditions {}
@@ -145,7 +117,7 @@ dict for {name run} $runs {
     set folder [file join [dict get $options -out] $kind $name]
     file mkdir $folder
     spit [file join $folder deck.sp] $text
-    spit [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+    ::tafso::jobs::spiceinit $folder
     lappend folders $folder
 }
 set status [::tafso::jobs::run $folders [dict get $options -jobs]]
@@ -179,7 +151,7 @@ foreach folder $folders {
     }
     set line "$kind [file tail $folder]"
     dict for {name value} $figures {
-        if {![string match t_* $name] && $name ni {reference shift ota_n ota_p gm_bias supply_mean matched_current at_ready half}} {
+        if {![string match t_* $name] && $name ni {reference dac_p shift ota_n ota_p gm_bias supply_mean matched_current at_ready half}} {
             append line " $name=[format %.4g $value]"
         }
     }

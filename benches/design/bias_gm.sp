@@ -10,13 +10,14 @@ vground vss 0 0
 venable en 0 {vdd}
 
 vdac dac 0 0.7
+vdacp dac_p 0 0.65
 vladder ladder 0 0.7
 vibn ota_ibn ibn 0
 xbn ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 vibp ibp ota_ibp 0
 xbp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1
 
-xbias en ready dac ladder ota_ibn ota_ibp gm_ib gm_it vdd vss bias
+xbias en ready dac dac_p ladder ota_ibn ota_ibp gm_ib gm_it vdd vss bias
 xunit inp inn outp outn gm_ib gm_it vdd vss gm_unit
 
 * INPUT AND OUTPUTS

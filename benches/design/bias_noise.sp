@@ -10,6 +10,7 @@ venable en 0 {vdd}
 
 vdac dac 0 0.7
 hsense sense 0 vdac 1e6
+vdacp dac_p 0 0.65
 vladder ladder 0 0.7
 vibn ota_ibn ibn 0
 xbn ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
@@ -20,7 +21,7 @@ xmb gib gib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2
 vgit gm_it git 0
 xmt git git vss vss sky130_fd_pr__nfet_01v8 w=8 l=2
 
-xbias en ready dac ladder ota_ibn ota_ibp gm_ib gm_it vdd vss bias
+xbias en ready dac dac_p ladder ota_ibn ota_ibp gm_ib gm_it vdd vss bias
 
 .control
 op

@@ -266,7 +266,7 @@ proc ::tafso::netlist::bias {sizes} {
         set unit_$group [::tafso::sizes::device $sizes gm_unit $group]
     }
 
-    set out [list [header bias] ".subckt bias en ready dac ladder ota_ibn ota_ibp gm_ib gm_it vdd vss"]
+    set out [list [header bias] ".subckt bias en ready dac dac_p ladder ota_ibn ota_ibp gm_ib gm_it vdd vss"]
 
     lappend out "* ENABLE"
     lappend out [device IEP enb en vdd vdd $logic_p]
@@ -317,6 +317,7 @@ proc ::tafso::netlist::bias {sizes} {
 
     lappend out "* OUTPUTS"
     lappend out [device ODAC dac vpb vdd vdd $out_ref]
+    lappend out [device ODP dac_p vpb vdd vdd $out_ref]
     lappend out [device OLAD ladder vpb vdd vdd $out_ref]
     lappend out [device OIBN ota_ibn vpb vdd vdd $out_ota_n]
     lappend out [device OGIB gm_ib vpb vdd vdd $out_gm_b]
@@ -382,6 +383,105 @@ proc ::tafso::netlist::bias {sizes} {
     return "[join $out \n]\n"
 }
 
+# A source of count devices in series, A at the drain
+proc ::tafso::netlist::source {name drain gate supply device count} {
+    set base [string tolower $name]_m
+    set lines {}
+    set top $drain
+    for {set index 1} {$index <= $count} {incr index} {
+        set bottom [expr {$index == $count ? $supply : "$base$index"}]
+        lappend lines [device $name[lindex {A B C D E F} $index-1] $top $gate $bottom $supply $device]
+        set top $bottom
+    }
+    return [join $lines \n]
+}
+
+proc ::tafso::netlist::dac {sizes} {
+    set groups {unit_n unit_p diode_n diode_p feed_n feed_copy return_p steer_n steer_p park_n park_p hold_n hold_p
+        park_diode_n park_diode_p dump_n dump_p logic_n logic_p}
+    foreach group $groups {
+        set $group [::tafso::sizes::device $sizes dac $group]
+    }
+    set codes {}
+    foreach bit {0 1 2 3 4 5 6} {
+        lappend codes d$bit
+    }
+    foreach bit {0 1 2 3 4 5 6} {
+        lappend codes db$bit
+    }
+    set out [list [header dac] ".subckt dac en ready ref_n ref_p $codes i1p i1n i2p i2n vdd vss"]
+
+    lappend out "* CONTROLS"
+    lappend out [device IEP enb en vdd vdd $logic_p]
+    lappend out [device IEN enb en vss vss $logic_n]
+    lappend out [device IRP readyb ready vdd vdd $logic_p]
+    lappend out [device IRN readyb ready vss vss $logic_n]
+
+    lappend out "* REFERENCE DIODES AND GATE LINES"
+    lappend out "* The lines gn and gp keep their charge through sleep. They meet their"
+    lappend out "* references only once the bias is ready, because a diode fed by a"
+    lappend out "* reference still on its way up would pull its line down. Until then the"
+    lappend out "* diodes' drains are parked like the sources', so that the charge that"
+    lappend out "* their channels take from the lines in sleep comes back when they return."
+    lappend out [source ND nd gn vss $diode_n 4]
+    lappend out [device KD ref_n readyb nd vdd $park_diode_n]
+    lappend out [device HN gn readyb ref_n vdd $hold_n]
+    lappend out "* From enable to ready the diodes run into the rails, so that their"
+    lappend out "* channels give back that charge together with the sources'."
+    lappend out [device DNA nx enb vdd vdd $dump_p]
+    lappend out [device DNB nd ready nx vdd $dump_p]
+    lappend out "* In sleep ref_n is pulled to vss and pr to vdd, which keeps HN and HP"
+    lappend out "* off by a margin and takes the bias's leakage on ref_n."
+    lappend out [device SN ref_n enb vss vss $logic_n]
+    lappend out "* The p diode sits too near vss for a copy of gn, so a second reference"
+    lappend out "* current drives it through a short mirror. NF is 3 % narrower than NK,"
+    lappend out "* because ref_p sits lower than ref_n and the bias gives it that much more."
+    lappend out [device NK ref_p ref_p vss vss $feed_n]
+    lappend out [device NF pr ref_p vss vss $feed_copy]
+    lappend out [source PD pd gp vdd $diode_p 2]
+    lappend out [device KE pr ready pd vss $park_diode_p]
+    lappend out [device HP gp ready pr vss $hold_p]
+    lappend out [device DPA pd readyb px vss $dump_n]
+    lappend out [device DPB px en vss vss $dump_n]
+    lappend out [device SP pr en vdd vdd $logic_p]
+
+    lappend out "* DAC1"
+    lappend out "* A high bit sinks a unit from i1p and sources one into i1n."
+    foreach bit {0 1 2 3 4 5 6} {
+        lappend out [source NU$bit na$bit gn vss $unit_n 4]
+        lappend out [device NSP$bit n1p d$bit na$bit vss $steer_n]
+        lappend out [device NSN$bit n1n db$bit na$bit vss $steer_n]
+        lappend out [source PU$bit pa$bit gp vdd $unit_p 2]
+        lappend out [device KP$bit pc$bit enb pa$bit vdd $park_p]
+        lappend out [device PSN$bit i1n db$bit pc$bit vdd $steer_p]
+        lappend out [device PSP$bit i1p d$bit pc$bit vdd $steer_p]
+    }
+
+    lappend out "* DAC2"
+    lappend out "* A high bit sinks a unit from i2p, else from i2n. RP and RN return"
+    lappend out "* half of the seven units to each side."
+    foreach bit {0 1 2 3 4 5 6} {
+        lappend out [source NV$bit nb$bit gn vss $unit_n 4]
+        lappend out [device NTP$bit n2p d$bit nb$bit vss $steer_n]
+        lappend out [device NTN$bit n2n db$bit nb$bit vss $steer_n]
+    }
+    lappend out [device RP p2p gp vdd vdd $return_p]
+    lappend out [device RN p2n gp vdd vdd $return_p]
+
+    lappend out "* PARKING"
+    lappend out "* In sleep the sources stay on their held gates with nowhere to go. Each"
+    lappend out "* p source has its own switch, because a shared one drops a voltage that"
+    lappend out "* follows the code and moves the large drains of every p source with it."
+    lappend out [device KN1P i1p en n1p vss $park_n]
+    lappend out [device KN1N i1n en n1n vss $park_n]
+    lappend out [device KN2P i2p en n2p vss $park_n]
+    lappend out [device KN2N i2n en n2n vss $park_n]
+    lappend out [device KP2P i2p enb p2p vdd $park_p]
+    lappend out [device KP2N i2n enb p2n vdd $park_p]
+    lappend out ".ends dac"
+    return "[join $out \n]\n"
+}
+
 # Device names of the kit, without the sky130_fd_pr__ prefix, from the .subckt
 # lines of the model files that every corner of sky130.lib.spice includes. The
 # fixed-width res_high_po resistors are defined in rescap, not in continuous.
@@ -439,7 +539,7 @@ proc ::tafso::netlist::check_models {sizes cell} {
 proc ::tafso::netlist::write {cell {sizes_path ""}} {
     set sizes [::tafso::sizes::load $sizes_path]
     if {[info commands ::tafso::netlist::$cell] eq ""
-            || $cell in {device resistor capacitor pnp header write kit_models check_models}} {
+            || $cell in {device resistor capacitor pnp source header write kit_models check_models}} {
         error "no netlist writer for cell '$cell'"
     }
     check_models $sizes $cell

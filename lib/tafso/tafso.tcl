@@ -6,6 +6,6 @@ namespace eval ::tafso {
 }
 
 # MODULES
-foreach module {sizes netlist wrdata trip budget loop gmid predict modelbench settings sndr jobs noise} {
+foreach module {sizes netlist wrdata trip budget loop gmid predict modelbench settings sndr jobs noise dacunits} {
     source [file join [file dirname [info script]] $module.tcl]
 }

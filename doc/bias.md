@@ -11,6 +11,7 @@ The schematic is cells/bias.spice, written by `bin/tafso netlist bias` from the 
 | en | input | high to run, low to sleep |
 | ready | output | high once the filtered line carries 90 % of its final current, low in sleep |
 | dac | output | zero-TC current sourced into the DAC's reference, 8.5 uA at tt |
+| dac_p | output | copy of dac, sourced into the DAC's short nfet diode, 8.6 uA at tt |
 | ladder | output | zero-TC current sourced into the ladder, 8.5 uA at tt |
 | ota_ibn | output | current sourced into the OTA's ibn diode, 9.3 uA at tt |
 | ota_ibp | output | current sunk from the OTA's ibp diode, 9.7 uA at tt |
@@ -18,7 +19,7 @@ The schematic is cells/bias.spice, written by `bin/tafso netlist bias` from the 
 | gm_it | output | shift current of one unit from the replica loop, sourced into its it diode, 1.8 uA at tt |
 | vdd, vss | supply | 1.8 V nominal |
 
-The DAC and ladder outputs carry one reference current each. The DAC, the quantizer and integrator2 scale and distribute them in their own mirrors. In sleep the output devices are turned off through their gate lines, and no output pin is pulled to a rail, so the DAC can hold its own gate line.
+The dac and ladder outputs carry one reference current each. The DAC, the quantizer and integrator2 scale and distribute them in their own mirrors. The DAC takes a second copy at dac_p for its p sources, whose diode sits too near vss for a copy of its n line. ODP, which sources it, is a copy of ODAC on the filtered line vpb. An earlier version sank dac_p through an nfet on the zero-TC line nz, and that copy drifted from 0.99 to 0.92 of dac between -40 and 85 C, because nz and vpb do not track. In sleep the output devices are turned off through their gate lines, and no output pin is pulled to a rail, so the DAC can hold its own gate lines.
 
 ## Design
 
@@ -32,13 +33,13 @@ The DAC and ladder outputs carry one reference current each. The DAC, the quanti
 - **Gm loop.** x integrates on CX the difference I(CP) - I(CN) less the current of RG. It sets the shift current through PT and MT, the unit's it diode, so Gm settles where Gm (DLS + DLP) R equals I(RG). All three come from the zero-TC lines, so Gm R is set by width ratios, and the width of RG sets Gm to 50 uA/V at tt. PL and OL limit the shift current to about twice its need. Without them the loop can run the shift sinks out of saturation, where the core's difference current collapses and x locks at its rail, as the first version of the loop did at its DC operating point.
 - **Ready.** YA copies 0.88 of the unfiltered line vz into the diode YD, YN mirrors it onto y, and YB sources the filtered line's copy against it. y rises once the filtered line carries more than 0.88 of the unfiltered one. I1N and I1P set the first inverter's threshold low, where YN is already saturated, and YH holds y up once ready has risen. YH carries about 1.5 uA against the 11 uA of YN at tt (a DC run of YH alone), so by hand the filtered line must fall to about 0.76 of its current to take ready low again. That release point was not simulated.
 
-The cell has 93 devices in the schematic: 63 transistors, nine pnps, 19 resistor segments and two capacitors. The extracted netlist has the same 93 devices and 406 wiring capacitors.
+The cell has 94 devices in the schematic: 64 transistors, nine pnps, 19 resistor segments and two capacitors. The extracted netlist has the same 94 devices and 409 wiring capacitors.
 
 ## Layout
 
-The cell is 70.0 x 75.3 um (bias.area_um2 = 5269 um2 in the sign-off run). The 3 x 3 pnp array with Q1 in the centre lies under the vss rail, with NA, NB and N3 on their side beside it under one gate strap, and under them the lines of R3, R1, RF and the replica's RSP and RSN side by side, and the start-up pair SN and SM. The middle holds one n row and one p row with their own taps. P3 and PC lie end to end over the vdd rail in an n-well of their own, with RT and RB above them, and CF and CX sit over the p row beside the column band. Every pin is labelled on metal in the top cell.
+The cell is 70.0 x 75.3 um (bias.area_um2 = 5269 um2 in the sign-off run). The 3 x 3 pnp array with Q1 in the centre lies under the vss rail, with NA, NB and N3 on their side beside it under one gate strap, and under them the lines of R3, R1, RF and the replica's RSP and RSN side by side, and the start-up pair SN and SM. The middle holds one n row and one p row with their own taps. ODP sits in the p row beside ODAC and OLAD on the vpb gate rail, and dac_p rises in the column of gp, which ends below the p row. P3 and PC lie end to end over the vdd rail in an n-well of their own, with RT and RB above them, and CF and CX sit over the p row beside the column band. Every pin is labelled on metal in the top cell.
 
-`signoff run signoff/modulator.toml -j 8` passes drc, lvs (93 devices and 10 ports) and pex (736.8 fF of wiring capacitance) on the cell.
+`signoff run signoff/modulator.toml --only drc` passes on the cell, and `signoff extract signoff/modulator.toml bias` matches 94 devices and 11 ports. The area and the wiring capacitance (745.4 fF) come from a sign-off run of a copy of signoff/modulator.toml that holds only the bias's cell, bench, rows and fault. The n row and its tracks are those of the cell before dac_p was added, and the p row's upper channel keeps its 11 tracks, so the cell keeps its height.
 
 ## Figures
 
@@ -46,25 +47,29 @@ The figures come from the design runner:
 
     tclsh benches/design/bias.tcl KIND ?-corner tt|ss|ff|all? ?-netlist FILE? ?-out DIR?
 
-with KIND wake (benches/bias_wake.sp at the sign-off corners), temperature (the same deck at -40, 27 and 85 C), startup (benches/design/bias_startup.sp), gm (benches/design/bias_gm.sp), noise (benches/design/bias_noise.sp) or sleep. Each run uses the sign-off's model includes for its corner and one ngspice thread. The receivers in the decks are the diodes that take each current in the stage (the OTA's BN and BP, the unit's MB and MT), and the dac and ladder pins go into 0.7 V sources. The extracted netlist is build/extracted/bias.spice from `signoff extract signoff/modulator.toml bias`, run with `-netlist build/extracted/bias.spice`. The static figures of the two netlists agree to the printed digit, since the extraction adds only capacitance.
+with KIND wake (benches/bias_wake.sp at the sign-off corners), temperature (the same deck at -40, 27 and 85 C), startup (benches/design/bias_startup.sp), gm (benches/design/bias_gm.sp), noise (benches/design/bias_noise.sp) or sleep. Each run uses the sign-off's model includes for its corner and one ngspice thread. The receivers in the decks are the diodes that take each current in the stage (the OTA's BN and BP, the unit's MB and MT), and the dac and ladder pins go into 0.7 V sources. dac_p goes into a 0.65 V source, where the DAC's short nfet diode sits at tt. The extracted netlist is build/extracted/bias.spice from `signoff extract signoff/modulator.toml bias`, run with `-netlist build/extracted/bias.spice`. The static figures of the two netlists agree within 0.05 %, since the extraction adds only capacitance.
 
 ### Zero-TC current
 
 Run `tclsh benches/design/bias.tcl temperature`. The full-scale voltage is the dac current times a resistor of R3's geometry at the same corner and temperature, the voltage that the DAC and ladder see across a resistor matched to Rin.
 
-| corner | temp (C) | dac (uA) | matched R (kohm) | full scale (V) | supply (uA) |
-|---|---|---|---|---|---|
-| tt | -40 | 8.625 | 139.1 | 1.200 | 159.6 |
-| tt | 27 | 8.520 | 143.1 | 1.220 | 162.7 |
-| tt | 85 | 8.246 | 147.9 | 1.219 | 163.6 |
-| ss | -40 | 7.021 | 153.2 | 1.076 | 135.1 |
-| ss | 27 | 7.169 | 157.6 | 1.130 | 140.1 |
-| ss | 85 | 6.997 | 162.8 | 1.139 | 139.7 |
-| ff | -40 | 10.31 | 122.8 | 1.266 | 187.6 |
-| ff | 27 | 10.08 | 126.3 | 1.273 | 194.3 |
-| ff | 85 | 9.750 | 130.5 | 1.272 | 201.7 |
+| corner | temp (C) | dac (uA) | dac_p (uA) | dac_p / dac | matched R (kohm) | full scale (V) | supply (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 8.625 | 8.671 | 1.005 | 139.1 | 1.200 | 168.3 |
+| tt | 27 | 8.520 | 8.559 | 1.005 | 143.1 | 1.220 | 171.3 |
+| tt | 85 | 8.246 | 8.281 | 1.004 | 147.9 | 1.219 | 171.9 |
+| ss | -40 | 7.021 | 7.065 | 1.006 | 153.2 | 1.076 | 142.2 |
+| ss | 27 | 7.169 | 7.207 | 1.005 | 157.6 | 1.130 | 147.3 |
+| ss | 85 | 6.997 | 7.030 | 1.005 | 162.8 | 1.139 | 146.8 |
+| ff | -40 | 10.31 | 10.36 | 1.005 | 122.8 | 1.266 | 198.0 |
+| ff | 27 | 10.08 | 10.12 | 1.004 | 126.3 | 1.273 | 204.4 |
+| ff | 85 | 9.750 | 9.787 | 1.004 | 130.5 | 1.272 | 211.4 |
 
-Over temperature the full scale moves by 1.7 % at tt and 0.6 % at ff. Across the process corners it spreads from 1.139 V (ss) to 1.266 V (ff), which moves the stage's full scale but not the ratio of the thresholds to the DAC. The supply current includes about 40 uA that the outputs deliver at tt and 47 uA at ff, 85 C, so the cell itself takes about 123 uA at tt against the plan's 150 uA, and about 155 uA at ff, 85 C.
+Over temperature the full scale moves by 1.7 % at tt and 0.6 % at ff. Across the process corners it spreads from 1.139 V (ss) to 1.266 V (ff), which moves the stage's full scale but not the ratio of the thresholds to the DAC. The supply current includes about 48 uA that the outputs deliver at tt and 55 uA at ff, 85 C, so the cell itself takes about 123 uA at tt against the plan's 150 uA, and about 156 uA at ff, 85 C. dac_p now comes from vdd through the bias and adds 8.6 uA at tt and 9.7 uA at ff, 85 C to the supply column against the cell without it.
+
+dac_p stays between 1.004 and 1.006 times dac at every corner and temperature, on the schematic and on the extracted cell (`tclsh benches/design/bias.tcl temperature -netlist build/extracted/bias.spice`). ODP and ODAC share vpb, so the ratio no longer drifts with temperature. The 0.5 % excess comes from the receivers, since ODP's drain sits 50 mV lower than ODAC's.
+
+In the stage the dac pin sits on the DAC's long nfet diode near 1.03 V, not at 0.7 V. With the dac receiver moved to 1.03 V (operating points of the nine temperature decks with enable high, scratch runs outside the runner), ODAC loses 3 to 4.5 % of its current, and dac_p runs 3.1 to 5.3 % above dac, most at ss, -40 C. At each corner that ratio moves by less than 1 % from -40 to 85 C.
 
 At ss, 1.62 V, -40 C the full scale drops to 1.076 V, 4.8 % under ss at 27 C. There the core's PA has 0.17 V of drain-source voltage and N3 0.13 V, so ea and eb part by 12 mV and e3 falls 31 mV under the VBE of Q1. The specification's ss corner is at 85 C, where the branch works, but the industrial range includes this point. It stands on the pending list as tafso:bias:cold_headroom. The first version, with the 0.68 um pnp and P3 at 8/2 um, lost 13 % there.
 
@@ -76,16 +81,18 @@ Run `tclsh benches/design/bias.tcl wake`, the deck of the sign-off rows bias_rea
 
 | corner | netlist | ready (ns) | dac at ready over final | dac within 1 % (ns) | gm_it within 2 % (ns) |
 |---|---|---|---|---|---|
-| tt, 27 C | schematic | 99.3 | 0.941 | 129.3 | 306.3 |
-| ss, 85 C | schematic | 132.8 | 0.945 | 168.2 | 352.1 |
-| ff, -40 C | schematic | 73.4 | 0.933 | 94.0 | 297.6 |
-| tt, 27 C | extracted | 143.5 | 1.011 | 163.8 | 364.3 |
-| ss, 85 C | extracted | 190.4 | 1.009 | 195.2 | 414.5 |
-| ff, -40 C | extracted | 106.5 | 1.011 | 122.6 | 407.6 |
+| tt, 27 C | schematic | 103.3 | 0.937 | 136.2 | 306.4 |
+| ss, 85 C | schematic | 137.4 | 0.942 | 174.2 | 352.2 |
+| ff, -40 C | schematic | 76.7 | 0.928 | 101.2 | 297.6 |
+| tt, 27 C | extracted | 147.9 | 1.009 | 152.9 | 365.5 |
+| ss, 85 C | extracted | 195.4 | 1.008 | 200.0 | 415.6 |
+| ff, -40 C | extracted | 110.3 | 1.008 | 112.8 | 409.6 |
 
-The sign-off run (`signoff run signoff/modulator.toml -j 8`) gives the same extracted figures: ready 143.48, 190.39 and 106.55 ns and levels 1.0109, 1.0086 and 1.0107 at tt, ss and ff, against the project rows' 200 ns and 0.9. The plan's window is 100 to 200 ns. Over temperature the extracted cell's ready stays between 106.5 (ff, -40 C) and 190.4 ns (ss, 85 C), and 179.6 ns at ss, -40 C.
+The sign-off rows on the extracted cell, from the bias-only sign-off run named under Layout, give the same figures: ready 147.86, 195.44 and 110.25 ns and levels 1.0087, 1.0077 and 1.0077 at tt, ss and ff, against the project rows' 200 ns and 0.9. The plan's window is 100 to 200 ns. Over temperature (`tclsh benches/design/bias.tcl temperature -netlist build/extracted/bias.spice`) the extracted cell's ready stays between 110.3 (ff, -40 C) and 195.4 ns (ss, 85 C), and 184.2 ns at ss, -40 C.
 
-The extraction adds about 40 ns, of which 17 ns at tt is the detector's node y. Its 28.8 fF of wiring charge from the small difference between YB and YN near the threshold, so the extracted cell trips at the final current rather than at 0.94 of it. The same extracted netlist without the wiring capacitance of y gives 126.5, 169.9 and 93.3 ns. The detector's currents (6 um devices, about 13 uA each) and its low inverter threshold were chosen to keep ss under 200 ns on the extracted cell. The first extracted layout, with 1 um detector devices, the default inverter and CF 10 x 10 um, read 274.5 ns at tt and 330.6 ns at ss.
+ODP puts a sixth gate on vpb, and ready comes 3.3 to 4.6 ns later on the schematic and 3.8 to 5.0 ns later on the extracted cell than before dac_p was added (99.3, 132.8 and 73.4 ns, and 143.5, 190.4 and 106.5 ns). At ss the extracted cell now keeps 4.6 ns against the 200 ns row. With the n row routed as before dac_p, the dip of the dac current after ready stays under 1 %. At tt the current peaks 1.4 % over its final value 2 ns after ready and dips 0.7 % under it at 168 ns (a scratch copy of the wake deck on the extracted cell), so its 1 % time follows ready closely. At ss that time is 200.0 ns against 195.2 ns before dac_p, later by about as much as ready.
+
+The extraction adds about 45 ns, of which 17 ns at tt is the detector's node y. Its 28.7 fF of wiring charge from the small difference between YB and YN near the threshold, so the extracted cell trips at the final current rather than at 0.94 of it. The same extracted netlist without the wiring capacitance of y gives 130.7, 174.8 and 96.8 ns. The detector's currents (6 um devices, about 13 uA each) and its low inverter threshold were chosen to keep ss under 200 ns on the extracted cell. The first extracted layout, with 1 um detector devices, the default inverter and CF 10 x 10 um, read 274.5 ns at tt and 330.6 ns at ss.
 
 The replica's shift current settles 220 to 300 ns after ready on the extracted cell, because the units' it line (the it diode and the gates of the shift sinks, about 0.46 pF per unit) charges from the limited shift current. It stands on the pending list as tafso:bias:replica_settling, for the wake bench to weigh.
 
@@ -99,7 +106,7 @@ Run `tclsh benches/design/bias.tcl gm`. One unit transconductor (cells/gm_unit.s
 | ss | 41.24 | 94.88 | 3.913 |
 | ff | 58.00 | 71.62 | 4.154 |
 
-Gm times R stays within 6.2 % of its tt value at ss and 0.4 % at ff. At the fixed bias currents of the unit transconductor note (Characterisation), the same product moves by -12 % at ss and +14 % at ff. The cause of the remaining 6 % at ss was not studied. The plan allows a residual of 10 % between the RC and the Gm/C factor.
+Gm times R stays within 6.2 % of its tt value at ss and 0.4 % at ff. The rerun with the pfet ODP gives the same figures. At the fixed bias currents of the unit transconductor note (Characterisation), the same product moves by -12 % at ss and +14 % at ff. The cause of the remaining 6 % at ss was not studied. The plan allows a residual of 10 % between the RC and the Gm/C factor.
 
 ### Start-up
 
@@ -107,11 +114,11 @@ Run `tclsh benches/design/bias.tcl startup`. Enable is high from the first insta
 
 | corner | zero | rails | opposite rails | half-started |
 |---|---|---|---|---|
-| tt | 131.6 ns | 182.3 ns | 99.7 ns | 141.2 ns |
-| ss | 181.4 ns | 217.7 ns | 114.7 ns | 177.1 ns |
-| ff | 95.2 ns | 140.2 ns | 89.8 ns | 118.3 ns |
+| tt | 138.4 ns | 169.9 ns | 102.5 ns | 147.1 ns |
+| ss | 185.6 ns | 224.5 ns | 117.4 ns | 184.7 ns |
+| ff | 101.0 ns | 149.5 ns | 87.8 ns | 132.8 ns |
 
-From every state, on both netlists, the dac current, the shift current and ready reach the wake run's final values (8.520, 6.997 and 10.31 uA of dac current at tt, ss and ff), within 0.02 % for the dac current and 0.2 % for the shift current. The DC operating point of the enabled cell, found without initial conditions, lands on the running state (ea and eb within 12 mV) at the nine points of the temperature table (scratch decks of the same models, not part of the runner).
+Against the cell before dac_p the times move by -12 to +15 ns. Like the wake run's 1 % time, this figure is the last entry into 1 %, so it moves with the peak and the dip around ready as well as with the load on vpb. From every state, on both netlists, the dac current, the shift current and ready reach the wake run's final values (8.520, 6.997 and 10.31 uA of dac current at tt, ss and ff), within 0.02 % for the dac current and 0.7 % for the shift current. The largest shift error, 0.63 %, is ff from the opposite rails on the schematic, where the replica is still settling at the end of the run. The DC operating point of the enabled cell, found without initial conditions, lands on the running state (ea and eb within 12 mV) at the nine points of the temperature table (scratch decks of the same models, not part of the runner).
 
 ### Noise
 
@@ -119,15 +126,15 @@ Run `tclsh benches/design/bias.tcl noise`: ngspice's noise analysis of the dac o
 
 | corner | density at 1 kHz (pA per root Hz) | at 2 MHz | rms from 62.5 kHz to 2 MHz (nA) | relative (ppm) |
 |---|---|---|---|---|
-| tt | 70.2 | 4.66 | 8.41 | 987 |
-| ss | 57.1 | 4.33 | 7.45 | 1065 |
-| ff | 88.1 | 5.15 | 9.79 | 949 |
+| tt | 70.2 | 4.65 | 8.40 | 986 |
+| ss | 57.1 | 4.31 | 7.45 | 1064 |
+| ff | 88.1 | 5.13 | 9.78 | 949 |
 
-The filter's corner (RF into CF and the gates on vpb, 13 ns) lies well above the band, so the line passes the core's noise. About 0.1 % rms of the reference current in the band is large against the DAC's 0.1 % unit matching and against the 79 dB thermal line of the stage, where it enters as a gain noise of DAC1. The DAC's own gate line filters it further. The budget is open, on the pending list as tafso:bias:reference_noise, for the DAC issue, which designs that line. A filter corner under the band would need a time constant of several microseconds, which the wake-up time forbids.
+The filter's corner (RF into CF and the gates on vpb, 15 ns) lies well above the band, so the line passes the core's noise. About 0.1 % rms of the reference current in the band is large against the DAC's 0.1 % unit matching and against the 79 dB thermal line of the stage, where it enters as a gain noise of DAC1. The DAC's own gate line filters it further. The budget is open, on the pending list as tafso:bias:reference_noise, for the DAC issue, which designs that line. A filter corner under the band would need a time constant of several microseconds, which the wake-up time forbids.
 
 ### Sleep current
 
-Run `tclsh benches/design/bias.tcl sleep`, an operating point with enable low and the receivers connected. The worst point is ff, 85 C, with 92.1 nA. The other corners stay under 15 nA. The tally by device is in the leakage note. The lvt mirrors at l 1 um carry most of it.
+Run `tclsh benches/design/bias.tcl sleep`, an operating point with enable low and the receivers connected. The worst point is ff, 85 C, with 98.5 nA. The other corners stay under 16 nA. The tally by device is in the leakage note. The lvt mirrors at l 1 um carry most of it. At ff, 85 C the dac and dac_p pins pass 6.4 and 6.5 nA into their receivers.
 
 ## Second calculations
 
@@ -156,20 +163,20 @@ Long mirrors load v3 and vpg, and the lines then settle more slowly than the 200
 
 ### Ready time
 
-vz comes within 64 mV of its final 1.077 V 76.3 ns after the edge at tt on the extracted cell, when vpb still sits 0.375 V above it (wake waveforms of the extracted run). vpb then follows through RF (61.6 kohm) into CF (75.6 fF from an AC run of the kit's model), the gates of the five l 1 um pfets on vpb (19.2 um2, about 0.11 pF) and 30.9 fF of extracted wiring, so tau = 61.6 k x 0.217 pF = 13.4 ns. The output pfets run at gm/I = 6.8 per volt (4/1 um at 8.9 uA, a two-point DC run of the kit's model), so the detector's 0.88 of the current needs vpb within ln(1/0.88) / 6.8 = 18.8 mV of vz. That takes tau ln(375 / 18.8) = 40 ns, and the hand estimate of ready is 76 + 40 = 116 ns. The extracted cell without y's wiring gives 126.5 ns (8 % above the hand figure), and with it 143.5 ns.
+vz comes within 64 mV of its final 1.077 V 76.7 ns after the edge at tt on the extracted cell, when vpb still sits 0.382 V above that final value (wake waveforms of the extracted run). vpb then follows through RF (61.6 kohm) into CF (75.6 fF from an AC run of the kit's model), the gates of the six l 1 um pfets on vpb (23.2 um2, about 0.13 pF) and 32.0 fF of extracted wiring, so tau = 61.6 k x 0.241 pF = 14.8 ns. The output pfets run at gm/I = 6.8 per volt (4/1 um at 8.9 uA, a two-point DC run of the kit's model), so the detector's 0.88 of the current needs vpb within ln(1/0.88) / 6.8 = 18.8 mV of vz. That takes tau ln(382 / 18.8) = 44.6 ns, and the hand estimate of ready is 76.7 + 44.6 = 121 ns. The extracted cell without y's wiring gives 130.7 ns (8 % above the hand figure), and with it 147.9 ns.
 
 ## Fault
 
-tests/faults/bias_cap_times_ten.patch sets CF to 18.97 x 18.97 um, ten times its area. The [[fault]] entry bias_cap_times_ten_ready expects it to fail the project row bias_ready, and the sign-off run catches it: 252.7 to 444.12 ns against 200 ns. The wake runs on the patched cell (`tclsh benches/design/bias.tcl wake -netlist FILE`, with the schematic and the extraction of a patched copy of the tree) give:
+tests/faults/bias_cap_times_ten.patch sets CF to 18.97 x 18.97 um, ten times its area. The [[fault]] entry bias_cap_times_ten_ready expects it to fail the project row bias_ready, and the bias-only sign-off run catches it: 256.42 to 449.19 ns against 200 ns. The wake runs on the patched cell (`tclsh benches/design/bias.tcl wake -netlist FILE`, with the schematic and the extraction of a patched copy of the tree) give:
 
 | corner | ready, clean (ns) | ready, fault (ns) | ratio | dac at ready over final |
 |---|---|---|---|---|
-| tt, schematic | 99.3 | 270.9 | 2.7 | 0.899 |
-| ss, schematic | 132.8 | 356.7 | 2.7 | 0.906 |
-| ff, schematic | 73.4 | 199.9 | 2.7 | 0.883 |
-| tt, extracted | 143.5 | 339.6 | 2.4 | 0.942 |
-| ss, extracted | 190.4 | 444.1 | 2.3 | 0.946 |
-| ff, extracted | 106.5 | 252.7 | 2.4 | 0.932 |
+| tt, schematic | 103.3 | 274.7 | 2.7 | 0.898 |
+| ss, schematic | 137.4 | 361.2 | 2.6 | 0.906 |
+| ff, schematic | 76.7 | 203.1 | 2.6 | 0.883 |
+| tt, extracted | 147.9 | 344.0 | 2.3 | 0.942 |
+| ss, extracted | 195.4 | 449.2 | 2.3 | 0.946 |
+| ff, extracted | 110.3 | 256.4 | 2.3 | 0.932 |
 
 The fault moves ready 2.3 to 2.7 times, not about ten times. CF is only a third of the capacitance on vpb, and the start-up (about 75 ns on the extracted cell) and the detector do not scale with it. A larger CF brought the ratio to 4 to 5, but not within 200 ns on the extracted cell: CF 10 x 10 um with the earlier start-up gave 147.8 ns clean and 658.2 ns with the fault at tt on the schematic, and its extracted cell needed 274.5 ns at tt. With ready near 450 ns at most, the fault would add about 250 ns to the stage's enable-to-valid figure, so it may not fail that limit, which the plan expects of it. Its entry on the enable-to-valid limit comes with the wake bench, and until then it stays on the pending list with these figures.
 
@@ -180,5 +187,7 @@ The fault moves ready 2.3 to 2.7 times, not about ten times. CF is only a third 
 - The replica's shift current settles 220 to 300 ns after ready (tafso:bias:replica_settling).
 - The reference's noise, 0.1 % rms in the band, is not budgeted (tafso:bias:reference_noise).
 - The ten-fold CF moves ready 2.3 to 2.7 times (Fault).
-- 93 devices against 30 in the plan's device budget (CI budget note).
+- In the stage dac_p runs 3.1 to 5.3 % above dac, because ODAC's drain sits near 1.03 V and ODP's near 0.65 V (Zero-TC current).
+- The extracted cell's ready at ss, 85 C is 195.4 ns, 4.6 ns under the 200 ns row.
+- 94 devices against 30 in the plan's device budget (CI budget note).
 - No Monte Carlo run was made of the core, the replica or the detector.

@@ -193,3 +193,19 @@ The bias adds the bench bias_wake to the sign-off: three transient runs of 1.5 u
 The cell has 93 devices in its schematic and in its extraction, against 30 in the plan's device budget. The replica of the unit's shift and core with its loop, its input divider and the return of the shift current (32 devices), the sleep pull devices (12) and the ready detector (9) account for most of the difference. In the stage's transient runs the bias is mostly static, but without bypass every device is evaluated at every iteration, so the 63 devices over budget cost about 11 % of a 550-device stage: 0.8 to 1.9 CPU-minutes of T at the stand-in's rates of 4 to 7 us per device and iteration and about 236 iterations a period. The cell takes about 123 uA of its own at tt and 155 uA at ff, 85 C (163 and 202 uA with the currents that its outputs deliver, from `tclsh benches/design/bias.tcl temperature`), so at tt it keeps the plan's 0.15 mA and costs nothing against the 3 mA row. The budget is on the pending list as tafso:bias:device_budget.
 
 The clean-clone run of commit b9431c3 (`bash .ci/run` with an empty HOME, 8 cores) took 194 s in all: 5 s of installing and the pending list, 134 s of tests and 55 s of sign-off, against 185 s for issue 9's final commit.
+
+## DAC
+
+The DAC adds three benches to the sign-off, all on the extracted cell:
+
+| bench | runs | CPU per run | CPU in all |
+|---|---|---|---|
+| dac_static (with the extracted bias, operating points) | 9: tt, ss and ff at -40, 27 and 85 C | 3.3 s | 30 s |
+| dac_glitch (5 periods with a 5 ps step cap, gear) | 3: tt, ss and ff | 33 s | 100 s |
+| dac_units (command bench, operating points) | 90: 30 seeds at tt, ss and ff | 1.9 s | 170 s |
+
+The CPU figures are user times of one run of each kind in its sign-off run folder (`/usr/bin/time ngspice -b run.sp` at tt, 27 C, and of the command bench's deck.sp at tt, seed 1), model reading included. dac_glitch was also timed with a 20 ps cap at 8.5 s a run, with a delay 4 % shorter, and a 10 ps cap stopped on a time step too small, so it keeps 5 ps. The model reading of a dac_units run takes under 2 s, against the 7 s that the plan assumed for the 90 runs of dac_mismatch, which will reuse these runs. In `signoff run signoff/modulator.toml` on 8 cores the spec group took 80 s of wall time and the whole run about 2.5 minutes (sign-off log of the run that made the DAC note's tables).
+
+`make centroid` runs the centroid check on the DAC's GDS before the sign-off, about 4 s of Magic. The new tests take about 15 s: tests/dac_units.test under 1 s, tests/dac_benches.test 1.4 s, tests/dac_runner.test 6 s and tests/centroid.test 4 to 6 s (`tclsh tests/all.tcl` on each file). The design runners benches/design/dac.tcl and benches/design/dac_second.tcl are studies and do not run in CI.
+
+The cell has 161 devices in its schematic and 189 in its extraction, the 28 ring dummies included, against 90 in the plan's device budget. Most of the difference is matching and the sleep scheme: the n sources are four devices in series and the p sources two, 88 devices for the 27 sources and diode fingers, and each of the 14 DAC1 sources and 7 DAC2 sources has its own steering pair, 42 devices. At the stand-in's rates (4 to 7 us per device and Newton iteration, about 236 iterations a period) the 99 devices over budget cost 1.7 to 3.0 CPU-minutes of T in a 1088-period run. The 28 dummies have every terminal on one rail and carry no current, so the top cell's reduced netlist can drop them, which would take 0.5 to 0.9 CPU-minutes of that back. The DAC draws about 47 uA at tt against its 0.1 mA in the plan, so it costs nothing against the 3 mA row. The budget is on the pending list as tafso:dac:device_budget.

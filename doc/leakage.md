@@ -69,7 +69,7 @@ Run: `tclsh benches/design/leakage.tcl -cell leakage_devices -netlist benches/de
 
 ## Bias
 
-In sleep en low pulls the bias's pfet gate lines to vdd and its nfet gate lines to vss, and opens the divider of the replica's input common mode (bias note, Design). The template is benches/design/bias_sleep_leakage.sp. It holds the outputs where the stage's receivers hold them: the OTA's and the unit's diodes are in the deck, and dac and ladder sit on 0.7 V sources.
+In sleep en low pulls the bias's pfet gate lines to vdd and its nfet gate lines to vss, and opens the divider of the replica's input common mode (bias note, Design). The template is benches/design/bias_sleep_leakage.sp. It holds the outputs where the stage's receivers hold them: the OTA's and the unit's diodes are in the deck, dac and ladder sit on 0.7 V sources, and dac_p sits on 0.65 V, the voltage of the DAC's short nfet diode at tt.
 
 | Model | w (um) | l (um) | Devices | Off | Off leakage (pA) |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ In sleep en low pulls the bias's pfet gate lines to vdd and its nfet gate lines 
 | pfet_01v8_lvt | 2 | 1 | 2 | 2 | 1836.86 |
 | pfet_01v8_lvt | 2 | 2 | 2 | 2 | 1836.13 |
 | pfet_01v8_lvt | 2.7 | 2 | 2 | 2 | 1980.63 |
-| pfet_01v8_lvt | 4 | 1 | 2 | 2 | 12763.45 |
+| pfet_01v8_lvt | 4 | 1 | 3 | 3 | 19246.67 |
 | pfet_01v8_lvt | 4.47 | 1 | 1 | 1 | 7389.66 |
 | pfet_01v8_lvt | 5.28 | 1 | 1 | 1 | 8263.37 |
 | pfet_01v8_lvt | 6 | 1 | 1 | 1 | 8213.27 |
@@ -108,11 +108,11 @@ In sleep en low pulls the bias's pfet gate lines to vdd and its nfet gate lines 
 | pfet_01v8_lvt | 8 | 2 | 1 | 1 | 0.05 |
 | pfet_01v8_lvt | 16 | 2 | 2 | 2 | 5155.58 |
 | pfet_01v8_lvt | 32 | 1 | 2 | 2 | 38214.92 |
-| total | | | 63 | 46 | 93756.74 |
+| total | | | 64 | 47 | 100239.97 |
 
-The supply current of the same run is 92.1 nA, about 5 % of the 2 uA row. The tally counts the 63 transistors of the schematic (cells/bias.spice), the pnps, resistors and capacitors not included.
+The supply current of the same run is 98.5 nA, about 5 % of the 2 uA row. The tally counts the 64 transistors of the schematic (cells/bias.spice), the pnps, resistors and capacitors not included.
 
-- The lvt pfets carry nearly all of it, because an lvt pfet with its gate on vdd still conducts at l 1 um. The VBE pair P3 and PC (32/1 um) take 38.2 nA, the dac and ladder outputs (4/1 um) 12.8 nA, ota_ibn (4.47/1 um) 7.4 nA, and the ready detector's YA and YB 16.5 nA.
+- The lvt pfets carry nearly all of it, because an lvt pfet with its gate on vdd still conducts at l 1 um. The VBE pair P3 and PC (32/1 um) take 38.2 nA, the dac, dac_p and ladder outputs (4/1 um) 19.2 nA, ota_ibn (4.47/1 um) 7.4 nA, and the ready detector's YA and YB 16.5 nA.
 - The lvt pfets at l 2 um (PA and PB, the replica's CP and CN) leak a quarter to a tenth as much per um as those at l 1 um.
 - The start-up's SI, a pfet_01v8 of 3/0.5 um, leaks 0.01 pA. As an lvt pfet of 1/0.5 um it took about 66 nA in an earlier sizing, which is why it is a pfet_01v8.
 - Every pfet that sees vdd in sleep meets the plan's rule (hvt, or l 0.35 um or more), but the rule does not bound lvt devices, which leak 0.6 to 6 nA per um at l 1 um in this table.
@@ -121,4 +121,51 @@ Run, from the repository root with PDK_ROOT set:
 
 ```
 tclsh benches/design/leakage.tcl -netlist cells/bias.spice -cell bias -deck benches/design/bias_sleep_leakage.sp -out build/design/leakage/bias
+```
+
+## DAC
+
+In sleep the bias takes ready low and leaves ref_n and ref_p unpulled, and the latch bank holds the mid code on d and db. SN pulls ref_n to vss and SP pulls pr to vdd. The template is benches/design/dac_sleep_leakage.sp. With nothing driving gn and gp, the operating point is the state after a sleep long enough for the lines to settle where their leakage balances, not the held state of a short sleep.
+
+| Pin | Sleep level |
+|---|---|
+| en, ready | 0 V |
+| ref_n, ref_p | 1 Gohm to vdd, the bias's off outputs |
+| d0 to d3, db4 to db6 | 1.95 V |
+| d4 to d6, db0 to db3 | 0 V |
+| i1p, i1n, i2p, i2n | 0.9 V |
+| vdd | 1.95 V |
+
+The tally of the schematic (cells/dac.spice):
+
+| Model | w (um) | l (um) | Devices | Off | Off leakage (pA) |
+|---|---|---|---|---|---|
+| nfet_01v8 | 0.42 | 0.15 | 3 | 2 | 25.71 |
+| nfet_01v8 | 0.42 | 1 | 1 | 1 | 0.33 |
+| nfet_01v8 | 1 | 0.15 | 2 | 1 | 33.56 |
+| nfet_01v8 | 2 | 0.35 | 1 | 0 | 0.00 |
+| nfet_01v8 | 6 | 20 | 68 | 0 | 0.00 |
+| nfet_01v8 | 23.3 | 4 | 1 | 0 | 0.00 |
+| nfet_01v8 | 24 | 4 | 1 | 0 | 0.00 |
+| nfet_01v8_lvt | 0.42 | 0.15 | 28 | 14 | 0.17 |
+| nfet_01v8_lvt | 8 | 0.15 | 4 | 4 | 14329.25 |
+| pfet_01v8 | 1 | 0.35 | 2 | 1 | 0.09 |
+| pfet_01v8 | 30 | 20 | 20 | 0 | 0.00 |
+| pfet_01v8 | 51.2 | 20 | 2 | 0 | 0.00 |
+| pfet_01v8_hvt | 0.84 | 0.15 | 3 | 0 | 0.00 |
+| pfet_01v8_lvt | 0.42 | 1 | 1 | 0 | 0.00 |
+| pfet_01v8_lvt | 0.84 | 0.35 | 14 | 0 | 0.00 |
+| pfet_01v8_lvt | 2 | 2 | 9 | 9 | 12244.54 |
+| pfet_01v8_lvt | 4 | 0.35 | 1 | 0 | 0.00 |
+| total | | | 161 | 32 | 26633.65 |
+
+The supply current of the same run is 18.2 nA, 2 nA of it through the two 1 Gohm stand-ins.
+
+- The lvt park switches carry almost all of it: the four n park switches (8/0.15 um) 14.3 nA and the nine p park switches (2/2 um) 12.2 nA. The lvt steering switches leak nothing, since their sources float behind the park switches.
+- The p park switches are at l 2 um because an lvt pfet leaks 248 nA per um at l 0.35 um, 4.7 nA at l 1 um and 0.9 nA at l 2 um here (a scratch deck of one device of each length, gate and source on vdd, drain at 0.9 V). At 4/0.35 um they gave 4.6 uA for the cell.
+
+Run, from the repository root with PDK_ROOT set:
+
+```
+tclsh benches/design/leakage.tcl -cell dac
 ```
