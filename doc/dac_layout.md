@@ -90,8 +90,8 @@ The cell is 219.23 um wide and 340.07 um high, and signoff reports an area of 74
 Run from the repository root with the current design/sizes.tcl and cells/dac.spice:
 
     make layout
-    flock /tmp/tafso-signoff.lock signoff extract signoff/modulator.toml dac
-    flock /tmp/tafso-signoff.lock signoff run signoff/modulator.toml --only drc,lvs,pex --out build/signoff/dac_layout -v
+    signoff extract signoff/modulator.toml dac
+    signoff run signoff/modulator.toml --only drc,lvs,pex -v
     bin/tafso centroid build/gds/dac.gds dac
 
 | check | result |
