@@ -37,6 +37,22 @@ test netlist-bias-ports {the bias's ports are in the order the layout labels the
     regexp -line -inline {^\.subckt bias .*$} [::tafso::netlist::write bias]
 } -result {{.subckt bias en ready dac dac_p ladder ota_ibn ota_ibp gm_ib gm_it vdd vss}}
 
+test netlist-committed-dac {cells/dac.spice is what the writer gives for design/sizes.tcl} -body {
+    set handle [open [file join $test_root cells dac.spice] r]
+    set committed [read $handle]
+    close $handle
+    expr {$committed eq [::tafso::netlist::write dac]}
+} -result 1
+
+test netlist-dac-ports {the DAC's ports are in the order the layout labels them} -body {
+    regexp -line -inline {^\.subckt dac .*$} [::tafso::netlist::write dac]
+} -result {{.subckt dac en ready ref_n ref_p d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 i1p i1n i2p i2n vdd vss}}
+
+test netlist-dac-sources {an n source is four devices in series from its drain to vss, a p source two} -body {
+    set dac [::tafso::netlist::write dac]
+    list [regexp -all -inline -line {^XNU3[A-D]_0 \S+ \S+ \S+} $dac] [regexp -all -inline -line {^XPU3[A-B]_0 \S+ \S+ \S+} $dac]
+} -result {{{XNU3A_0 na3 gn nu3_m1} {XNU3B_0 nu3_m1 gn nu3_m2} {XNU3C_0 nu3_m2 gn nu3_m3} {XNU3D_0 nu3_m3 gn vss}} {{XPU3A_0 pa3 gp pu3_m1} {XPU3B_0 pu3_m1 gp vdd}}}
+
 test netlist-bias-replica {the replica's shift resistors, sinks and core are the unit's own sizes} -body {
     set unit [::tafso::netlist::write gm_unit]
     set bias [::tafso::netlist::write bias]
