@@ -146,7 +146,7 @@ The sign-off bench benches/dac_static.sp runs the extracted bias and DAC togethe
 | ff, 85 C | 9.360 | 9.823 | 3.142 | 3.116 | 21.99 | 0.820 | 0.127 | 1.64 |
 
 - With no mismatch the seven units agree to the printed digit at every point (dac_unit_spread, 0.1 % allowed), because extraction with parasitics "c" adds no resistance and every source has the same devices.
-- By hand a unit carries a third of its reference, because each diode is three sources of the unit's own size. An n source carries a third of ref_n within 0.19 % (dac_ratio, 1 % allowed), the rest being the drain voltage of the diode (1.1 V) against that of a source (0.8 V). The p sources carry up to 3.5 % more or less than the n sources (dac_balance, 5 % allowed). At ss, -40 C NF's drain sits at 0.20 V, where it gives up 3.5 % against NK. The common-mode current into the virtual grounds is seven times that difference, about 0.5 uA at the worst.
+- By hand a unit carries a third of its reference, because each diode is three sources of the unit's own size. An n source carries a third of ref_n within 0.19 % (dac_ratio, 1 % allowed). The p sources carry up to 3.5 % more or less than the n sources (dac_balance, 5 % allowed). At ss, -40 C NF's drain sits at 0.20 V, where it gives up 3.5 % against NK. The common-mode current into the virtual grounds is seven times that difference, about 0.5 uA at the worst.
 - The full scale is 0.78 V at tt against the plan's 0.8 V, because the bias gives 8.17 uA into the long diode at 1.1 V, 4 % under its 8.52 uA into 0.7 V. It follows the bias's zero-TC current (bias note, Zero-TC current): over temperature it moves by 2.6 % at tt, 1.2 % at ff and 7 % at ss, and across the corners from 0.674 V (ss, -40 C, where the bias runs short of headroom) to 0.820 V. The ladder takes the same current, so the thresholds follow the full scale.
 - The DAC draws about 47 uA from vdd at tt: 19 uA through DAC1's p sources, 19 uA through DAC2's returns and 8.6 uA through the p diode. The references come from the bias.
 
