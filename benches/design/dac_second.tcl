@@ -57,9 +57,10 @@ dict for {folder code} [::tafso::jobs::run $folders [dict get $options -jobs]] {
 }
 
 # SEEDED SAMPLES
-# Each sample is a command-bench run of benches/dac_units.tcl, with the header
-# that turns the kit's mismatch on under a fixed seed.
+# Each sample is the deck of benches/dac_units.tcl, with the header that turns
+# the kit's mismatch on under a fixed seed.
 set samples [dict create]
+set folders {}
 foreach corner $chosen {
     set values [dict get $corners $corner]
     for {set seed 1} {$seed <= $seeds} {incr seed} {
@@ -69,38 +70,19 @@ foreach corner $chosen {
         set handle [open [file join $folder header.inc] w]
         puts $handle ".option seed=$seed\n$header\n.param vdd=[dict get $values vdd]\n.temp [dict get $values temp]"
         close $handle
+        set handle [open [file join $folder deck.sp] w]
+        puts -nonewline $handle [::tafso::dacunits::deck [file join $folder header.inc] $netlist \
+            $::tafso::dacunits::references]
+        close $handle
         ::tafso::jobs::spiceinit $folder
         dict set samples $corner $seed $folder
+        lappend folders $folder
     }
 }
-set queue {}
-dict for {corner runs} $samples {
-    dict for {seed folder} $runs {
-        lappend queue $folder
+dict for {folder code} [::tafso::jobs::run $folders [dict get $options -jobs]] {
+    if {$code} {
+        fail "ngspice failed in $folder"
     }
-}
-set failed {}
-while {[llength $queue]} {
-    set batch [lrange $queue 0 [expr {[dict get $options -jobs] - 1}]]
-    set queue [lrange $queue [dict get $options -jobs] end]
-    set running {}
-    foreach folder $batch {
-        set command [list env SIGNOFF_CORNER=x SIGNOFF_DIR=$folder SIGNOFF_HEADER=[file join $folder header.inc] \
-            SIGNOFF_NETLIST=$netlist SIGNOFF_VDD=1 tclsh [file join $root benches dac_units.tcl] 2>@1]
-        lappend running [open |$command r] $folder
-    }
-    foreach {channel folder} $running {
-        set text [read $channel]
-        set handle [open [file join $folder units.txt] w]
-        puts -nonewline $handle $text
-        close $handle
-        if {[catch {close $channel}]} {
-            lappend failed $folder
-        }
-    }
-}
-if {[llength $failed]} {
-    fail "dac_units.tcl failed in [lindex $failed 0]"
 }
 
 # TABLE
@@ -117,12 +99,9 @@ foreach corner $chosen {
     set spread [::tafso::dacunits::predicted $sensitivity]
     set errors {}
     dict for {seed folder} [dict get $samples $corner] {
-        set handle [open [file join $folder units.txt] r]
-        set text [read $handle]
-        close $handle
-        set mean [::tafso::modelbench::figure $text unit_ua]
+        set units [::tafso::dacunits::units [::tafso::dacunits::currents [::tafso::jobs::log $folder]]]
         foreach bit {0 1 2 3 4 5 6} {
-            lappend errors [expr {100 * ([::tafso::modelbench::figure $text unit${bit}_ua] / $mean - 1)}]
+            lappend errors [expr {100 * ([dict get $units unit${bit}_ua] / [dict get $units unit_ua] - 1)}]
         }
     }
     puts [format "| %s | %.4f | %.4f | %.4f | %.4f |" $corner [dict get $spread nfet_pct] [dict get $spread pfet_pct] \

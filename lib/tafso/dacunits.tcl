@@ -2,6 +2,10 @@ namespace eval ::tafso::dacunits {
     variable bits {0 1 2 3 4 5 6}
     variable outputs {i1p i1n i2p i2n}
 
+    # Ideal references at the bias's tt values into the DAC's diodes. A
+    # reference error scales every unit alike.
+    variable references {8.24u 8.19u}
+
     # Threshold mismatch of the kit (sw_mm_vth0, V um) and the devices of a
     # source, drain first
     variable slopes {nfet 3.356e-3 pfet 5.856e-3}
