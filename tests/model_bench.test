@@ -142,6 +142,57 @@ test model-predict-unknown-corner {tafso predict at a corner the tables lack fai
         [string match "*unknown corner nokit*" $message]
 } -result {1 1}
 
+# A CROSSING OF SUPPLY AND TEMPERATURE
+# The model rows hold at every crossing of supply and temperature with each
+# corner's process. ss at 1.95 V and -40 C is none of the three sign-off
+# corners, and the bench runs there on the committed schematic netlists.
+proc crossing_bench {kind cell corner vdd temp} {
+    set folder [file join $::test_root build tests model_crossing_$kind]
+    file delete -force $folder
+    file mkdir $folder
+    set site [dict get [::tafso::gmid::corners] $corner]
+    lassign [::tafso::gmid::models $site] models
+    set handle [open [file join $folder header.spice] w]
+    puts $handle [join [list "* $corner temp=$temp vdd=$vdd" {*}$models ".temp $temp" ".param vdd=$vdd"] \n]
+    close $handle
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_CORNER $corner SIGNOFF_PROCESS [dict get $site process] SIGNOFF_VDD $vdd \
+        SIGNOFF_TEMP $temp SIGNOFF_SEED 1 SIGNOFF_DIR $folder SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_NETLIST [file join $::test_root cells $cell.spice]]
+    try {
+        set here [pwd]
+        cd $::test_root
+        set output [exec [info nameofexecutable] [file join $::test_root benches model.tcl] $kind]
+    } finally {
+        cd $here
+        foreach name [array names ::env SIGNOFF_*] {
+            unset ::env($name)
+        }
+        array set ::env $saved
+    }
+    return $output
+}
+
+test model-predict-crossing {tafso predict gives both figures at ss, 1.95 V, -40 C} -body {
+    set output [exec [info nameofexecutable] [file join $test_root bin tafso] predict -corner ss -vdd 1.95 -temp -40]
+    list [regexp -all -line {^ss 1.95 -40 gm_unit gm_uav=[0-9.]+ } $output] \
+        [regexp -all -line {^ss 1.95 -40 ota gbw_mhz=[0-9.]+ } $output]
+} -result {1 1}
+
+test model-bench-crossing-gm {the Gm bench at ss, 1.95 V, -40 C predicts there and agrees within 15 %} -body {
+    set output [crossing_bench gm gm_unit ss 1.95 -40]
+    set predicted [::tafso::modelbench::figure $output gm_predicted_uav]
+    set expected [expr {1e6 * [dict get [::tafso::predict::gm_unit {ss 1.95 -40}] gm]}]
+    list [expr {abs($predicted / $expected - 1) < 1e-5}] [expr {[::tafso::modelbench::figure $output error_pct] <= 15}]
+} -result {1 1}
+
+test model-bench-crossing-gbw {the GBW bench at ss, 1.95 V, -40 C predicts there and agrees within 15 %} -body {
+    set output [crossing_bench gbw ota ss 1.95 -40]
+    set predicted [::tafso::modelbench::figure $output gbw_predicted_mhz]
+    set expected [expr {1e-6 * [dict get [::tafso::predict::ota_gbw {ss 1.95 -40}] gbw]}]
+    list [expr {abs($predicted / $expected - 1) < 1e-5}] [expr {[::tafso::modelbench::figure $output error_pct] <= 15}]
+} -result {1 1}
+
 # SECOND CALCULATION
 # numpy interpolates the same table entries on its own and forms gm = (gm/ID) x ID
 # with the shift sink's divider 1 / (1 + R gds), and GBW = gm / (2 pi C) with C
