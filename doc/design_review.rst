@@ -68,7 +68,8 @@ First review
      - Weak inversion tracks 1/R but is linear only to about 9 mV, while quadratic cancellation needs
        strong inversion, where gm follows sqrt(mu I).
      - Strong-inversion units with a replica loop that servoes Gm to 1/R.
-     - Not built yet. Pending: modulator:spec:gm_model, tafso:cell:gm_unit.
+     - Units and loop built. gm_model holds at all 27 crossings of supply and temperature, at the
+       sizing's fixed currents. Pending: tafso:gm_unit:replica_bias.
    * - 7
      - x1 overdrives the Gm units
      - medium

@@ -7,8 +7,16 @@ dict set corners tt {process tt vdd 1.8  temp 27  res typ  cap typ}
 dict set corners ss {process ss vdd 1.62 temp 85  res high cap high}
 dict set corners ff {process ff vdd 1.95 temp -40 res low  cap low}
 
+# SUPPLIES AND TEMPERATURES
+# The model rows hold at every crossing of these with each corner's process,
+# resistors and capacitors (tests/gmid.test compares them with the rows' at).
+# A table is swept once per corner and temperature, and its gate runs to the
+# highest supply, so it serves every supply of its corner.
+set supplies {1.62 1.8 1.95}
+set temperatures {-40 27 85}
+
 # BIAS GRID
-# The gate runs from 0 to the corner's vdd, which is added as the last point
+# The gate runs from 0 to the highest supply, which is added as the last point
 # when the step does not land on it.
 set vds {0.1 0.3 0.6 1.0 1.5}
 set vsb {0 0.3 0.6}

@@ -115,6 +115,46 @@ proc corner_differences {path} {
     return $differences
 }
 
+# The temperatures and supplies of a row's at, as {temp {...} vdd {...}}
+proc limit_at {path row} {
+    set inside 0
+    set found ""
+    foreach line [split [slurp $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^\[\[?(\w+)\]\]?$} $line]} {
+            set inside 0
+            set name ""
+        } elseif {[regexp {^name\s*=\s*"([^"]*)"$} $line -> name]} {
+            set inside [expr {$name eq $row}]
+        } elseif {$inside && [regexp {^at\s*=\s*\{(.*)\}$} $line -> body]} {
+            set found [dict create]
+            foreach {- key values} [regexp -all -inline {(\w+)\s*=\s*\[([^\]]*)\]} $body] {
+                dict set found $key [lmap value [split $values ,] {string trim $value}]
+            }
+        }
+    }
+    if {$found eq ""} {
+        error "$path gives $row no at"
+    }
+    return $found
+}
+
+# Differences between the model rows' supplies and temperatures and those of
+# gmid/sweeps.tcl
+proc crossing_differences {path} {
+    set differences {}
+    foreach row {gm_model gbw_model} {
+        set at [limit_at $path $row]
+        foreach key {temp vdd} ours [list [::tafso::gmid::temperatures] [::tafso::gmid::supplies]] {
+            set theirs [expr {[dict exists $at $key] ? [dict get $at $key] : {}}]
+            if {[lsort -real $theirs] ne [lsort -real $ours]} {
+                lappend differences "$row $key [join $theirs {, }], not [join $ours {, }]"
+            }
+        }
+    }
+    return $differences
+}
+
 # SWEEPS
 test gmid-families {the sweeps name the table families after model and width} -body {
     lmap family [::tafso::gmid::sweeps] {dict get $family name}
@@ -146,6 +186,45 @@ test gmid-corners-differ {another vdd and a missing corner are reported} -body {
 test gmid-corners-none {a specification without corners fails} -body {
     corner_differences [case_path gmid_limits_none.toml]
 } -returnCodes error -match glob -result {*has no \[\[corner\]\] block}
+
+# SUPPLIES AND TEMPERATURES
+test gmid-crossings {gmid/sweeps.tcl has the supplies and temperatures of both model rows} -body {
+    crossing_differences [file join $test_root signoff modulator.limits.toml]
+} -result {}
+
+test gmid-crossings-differ {another supply and a missing temperature are reported} -body {
+    crossing_differences [case_path gmid_limits_at.toml]
+} -result {{gm_model temp -40, 27, not -40, 27, 85} {gbw_model vdd 1.62, 1.8, 1.9, not 1.62, 1.8, 1.95}}
+
+test gmid-crossings-no-at {a model row without at fails} -body {
+    crossing_differences [case_path gmid_limits_no_at.toml]
+} -returnCodes error -match glob -result {*gmid_limits_no_at.toml gives gbw_model no at}
+
+test gmid-temperature-garbled {a temperature that is not a number fails} -body {
+    ::tafso::gmid::temperatures [case_path gmid_sweeps_temperature.tcl]
+} -returnCodes error -result {temperature is not a number: hot}
+
+test gmid-temperature-twice {a temperature named twice fails} -body {
+    ::tafso::gmid::temperatures [case_path gmid_sweeps_temperature_twice.tcl]
+} -returnCodes error -result {a temperature is named twice: 27, -40, 27.0}
+
+test gmid-supply-zero {a supply of zero fails} -body {
+    ::tafso::gmid::supplies [case_path gmid_sweeps_supply.tcl]
+} -returnCodes error -result {supply is not a positive number: 0}
+
+test gmid-no-temperatures {sweeps without temperatures fail} -body {
+    ::tafso::gmid::temperatures [case_path gmid_sweeps_no_temperatures.tcl]
+} -returnCodes error -match glob -result {*gmid_sweeps_no_temperatures.tcl sets no temperatures}
+
+test gmid-label {a temperature's label in a table name} -body {
+    list [::tafso::gmid::label -40] [::tafso::gmid::label 27] [::tafso::gmid::label 85.0] [::tafso::gmid::label 2.5] \
+        [catch {::tafso::gmid::label hot}]
+} -result {m40c 27c 85c 2p5c 1}
+
+test gmid-sites {each corner at each temperature, swept to the highest supply} -body {
+    set sites [::tafso::gmid::sites]
+    list [dict keys $sites] [dict get $sites ss_m40c]
+} -result {{tt_m40c tt_27c tt_85c ss_m40c ss_27c ss_85c ff_m40c ff_27c ff_85c} {process ss vdd 1.95 temp -40 res high cap high corner ss}}
 
 # MODEL SECTIONS
 test gmid-section {a section's includes get whole paths, and a called section is written out} -setup {
@@ -275,9 +354,9 @@ test gmid-length-not-on-grid {a length between the grid lengths fails} -body {
     ::tafso::gmid::lookup $small id_w 0.7 0.2 0 0.5
 } -returnCodes error -result {l 0.7 is not in the table, lengths 0.5 1}
 
-test gmid-committed-outside {the committed tt table ends at 1.8 V} -body {
-    ::tafso::gmid::lookup [::tafso::gmid::load [::tafso::gmid::path nfet_01v8_w2 tt]] gm_id 0.5 0.9 0 1.85
-} -returnCodes error -result {vgs 1.85 is outside the table, 0 to 1.8}
+test gmid-committed-outside {a committed table ends at the highest supply, 1.95 V} -body {
+    ::tafso::gmid::lookup [::tafso::gmid::load [::tafso::gmid::path nfet_01v8_w2 tt_27c]] gm_id 0.5 0.9 0 1.951
+} -returnCodes error -result {vgs 1.951 is outside the table, 0 to 1.95}
 
 test gmid-quantity {an unknown quantity fails} -body {
     ::tafso::gmid::lookup $small gm 0.5 0.2 0 0.5
@@ -296,7 +375,7 @@ test gmid-vgs-for {vgs_for inverts lookup, on and between grid points} -body {
 } -result {0.5 1 1}
 
 test gmid-vgs-for-committed {vgs_for inverts lookup on a committed table} -body {
-    set table [::tafso::gmid::load [::tafso::gmid::path pfet_01v8_lvt_w2p7 ss]]
+    set table [::tafso::gmid::load [::tafso::gmid::path pfet_01v8_lvt_w2p7 ss_85c]]
     set id_w [::tafso::gmid::lookup $table id_w 1 0.75 0.1 0.437]
     expr {abs([::tafso::gmid::vgs_for $table 1 0.75 0.1 $id_w] - 0.437) <= 1e-6}
 } -result 1
@@ -326,13 +405,14 @@ test gmid-kind {a transistor lookup on a resistor table fails, and the other way
 } -result {1 1 1 1}
 
 # COMMITTED TABLES
-test gmid-committed {every family and corner has a table on the sweeps' grid} -body {
+test gmid-committed {every family, corner and temperature has a table on the sweeps' grid} -body {
     set problems {}
-    set corners [::tafso::gmid::corners]
+    set corners [::tafso::gmid::sites]
     foreach family [::tafso::gmid::sweeps] {
         dict for {corner_name corner} $corners {
             set table [::tafso::gmid::load [::tafso::gmid::path [dict get $family name] $corner_name]]
             set expected [dict create model [dict get $family model] w [dict get $family w] corner $corner_name \
+                process [dict get $corner process] res [dict get $corner res] cap [dict get $corner cap] \
                 vdd [dict get $corner vdd] temp [dict get $corner temp] l [dict get $family l]]
             if {[dict get $family kind] eq "fet"} {
                 dict set expected vds [dict get $family vds]
@@ -362,16 +442,16 @@ test gmid-committed {every family and corner has a table on the sweeps' grid} -b
     set problems
 } -result {}
 
-test gmid-rebuild {the nfet_01v8_w2 table at tt is what `tafso gmid` writes} -setup {
+test gmid-rebuild {the nfet_01v8_w2 table at tt, 27 C is what `tafso gmid` writes} -setup {
     set folder [file join $test_root build tests gmid_rebuild]
     file delete -force $folder
 } -body {
-    lassign [run_tafso gmid -family nfet_01v8_w2 -corner tt -out $folder] code output
+    lassign [run_tafso gmid -family nfet_01v8_w2 -corner tt -temp 27 -out $folder] code output
     if {$code} {
         error $output
     }
-    set committed [split [slurp [::tafso::gmid::path nfet_01v8_w2 tt]] \n]
-    set rebuilt [split [slurp [file join $folder nfet_01v8_w2_tt.tbl]] \n]
+    set committed [split [slurp [::tafso::gmid::path nfet_01v8_w2 tt_27c]] \n]
+    set rebuilt [split [slurp [file join $folder nfet_01v8_w2_tt_27c.tbl]] \n]
     set differences {}
     if {[llength $committed] != [llength $rebuilt]} {
         lappend differences "[llength $rebuilt] lines, not [llength $committed]"
@@ -386,16 +466,18 @@ test gmid-rebuild {the nfet_01v8_w2 table at tt is what `tafso gmid` writes} -se
     set differences
 } -result {}
 
-test gmid-rebuild-resistor {the resistor table at tt is what `tafso gmid` writes} -setup {
+test gmid-rebuild-resistor {the resistor tables at ss are what `tafso gmid` writes, at every temperature} -setup {
     set folder [file join $test_root build tests gmid_rebuild]
     file delete -force $folder
 } -body {
-    lassign [run_tafso gmid -family res_high_po_0p35 -corner tt -out $folder] code output
+    lassign [run_tafso gmid -family res_high_po_0p35 -corner ss -out $folder] code output
     if {$code} {
         error $output
     }
-    expr {[slurp [file join $folder res_high_po_0p35_tt.tbl]] eq [slurp [::tafso::gmid::path res_high_po_0p35 tt]]}
-} -result 1
+    lmap label {m40c 27c 85c} {
+        expr {[slurp [file join $folder res_high_po_0p35_ss_$label.tbl]] eq [slurp [::tafso::gmid::path res_high_po_0p35 ss_$label]]}
+    }
+} -result {1 1 1}
 
 # SPOT CHECKS
 # Each runs op on its own deck and loads the kit's section with ngspice's .lib.
@@ -404,7 +486,7 @@ test gmid-spot-nfet {nfet_01v8 w 2 l 0.5 at tt, vds 0.9, vsb 0, vgs 0.8: id/W an
     lassign [spot nfet [list ".lib LIBRARY tt" ".temp 27" \
         "x1 d g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
         "vd d 0 0.9" "vg g 0 0.8"] [list $device\[id\] $device\[gm\]]] id gm
-    set table [::tafso::gmid::load [::tafso::gmid::path nfet_01v8_w2 tt]]
+    set table [::tafso::gmid::load [::tafso::gmid::path nfet_01v8_w2 tt_27c]]
     list [close_to [::tafso::gmid::lookup $table id_w 0.5 0.9 0 0.8] [expr {$id / 2}] 0.01] \
         [close_to [::tafso::gmid::lookup $table gm_id 0.5 0.9 0 0.8] [expr {$gm / $id}] 0.01]
 } -result {1 1}
@@ -416,7 +498,7 @@ test gmid-spot-pfet {pfet_01v8_lvt w 2.7 l 1 at ss from a 1.62 V rail, vsd 0.6, 
         "vs s 0 1.62" "vd d 0 1.02" "vg g 0 0.72" "vb b 0 1.92"] \
         [list $device\[id\] $device\[gm\] $device\[gmbs\]]] id gm gmbs
     set id [expr {abs($id)}]
-    set table [::tafso::gmid::load [::tafso::gmid::path pfet_01v8_lvt_w2p7 ss]]
+    set table [::tafso::gmid::load [::tafso::gmid::path pfet_01v8_lvt_w2p7 ss_85c]]
     list [close_to [::tafso::gmid::lookup $table id_w 1 0.6 0.3 0.9] [expr {$id / 2.7}] 0.01] \
         [close_to [::tafso::gmid::lookup $table gm_id 1 0.6 0.3 0.9] [expr {$gm / $id}] 0.01] \
         [close_to [::tafso::gmid::lookup $table gmb_id 1 0.6 0.3 0.9] [expr {$gmbs / $id}] 0.01]
@@ -425,22 +507,40 @@ test gmid-spot-pfet {pfet_01v8_lvt w 2.7 l 1 at ss from a 1.62 V rail, vsd 0.6, 
 test gmid-spot-resistor {res_high_po_0p35 l 100 at tt within 0.01 %} -body {
     lassign [spot resistor [list ".lib LIBRARY tt" ".temp 27" \
         "x1 a 0 0 sky130_fd_pr__res_high_po_0p35 l=100" "va a 0 0.1"] {i(va)}] current
-    set table [::tafso::gmid::load [::tafso::gmid::path res_high_po_0p35 tt]]
+    set table [::tafso::gmid::load [::tafso::gmid::path res_high_po_0p35 tt_27c]]
     close_to [::tafso::gmid::resistance $table 100] [expr {0.1 / abs($current)}] 1e-4
 } -result 1
 
 # The ss and ff resistors have no section of the kit to compare with, because
 # the kit's passive corners come with typical transistors and the poly width
 # moves with the transistor corner. Their order is checked instead.
-test gmid-resistor-corners {at every length the resistor is highest at ss and lowest at ff} -body {
-    foreach corner {tt ss ff} {
-        set $corner [::tafso::gmid::load [::tafso::gmid::path res_high_po_0p35 $corner]]
-    }
+test gmid-resistor-corners {at every length and temperature the resistor is highest at ss and lowest at ff} -body {
     set out_of_order {}
-    foreach length [dict get $tt l] {
-        set values [lmap table [list $ss $tt $ff] {::tafso::gmid::resistance $table $length}]
-        if {!([lindex $values 0] > [lindex $values 1] && [lindex $values 1] > [lindex $values 2])} {
-            lappend out_of_order "l $length: $values"
+    foreach label {m40c 27c 85c} {
+        foreach corner {tt ss ff} {
+            set $corner [::tafso::gmid::load [::tafso::gmid::path res_high_po_0p35 ${corner}_$label]]
+        }
+        foreach length [dict get $tt l] {
+            set values [lmap table [list $ss $tt $ff] {::tafso::gmid::resistance $table $length}]
+            if {!([lindex $values 0] > [lindex $values 1] && [lindex $values 1] > [lindex $values 2])} {
+                lappend out_of_order "$label l $length: $values"
+            }
+        }
+    }
+    set out_of_order
+} -result {}
+
+# The kit's models give the high-resistance poly a positive temperature
+# coefficient, so the 85 C tables must lie above the -40 C ones.
+test gmid-resistor-temperature {at every corner and length the resistor is higher at 85 C than at -40 C} -body {
+    set out_of_order {}
+    foreach corner {tt ss ff} {
+        set cold [::tafso::gmid::load [::tafso::gmid::path res_high_po_0p35 ${corner}_m40c]]
+        set hot [::tafso::gmid::load [::tafso::gmid::path res_high_po_0p35 ${corner}_85c]]
+        foreach length [dict get $cold l] {
+            if {!([::tafso::gmid::resistance $hot $length] > [::tafso::gmid::resistance $cold $length])} {
+                lappend out_of_order "$corner l $length"
+            }
         }
     }
     set out_of_order
@@ -455,6 +555,11 @@ test gmid-cli-family {an unknown family fails and names the families} -body {
 test gmid-cli-corner {an unknown corner fails} -body {
     lassign [run_tafso gmid -corner sf] code output
     list $code [string match "*no corner 'sf' (corners: tt, ss, ff)*" $output]
+} -result {1 1}
+
+test gmid-cli-temp {a temperature without tables fails} -body {
+    lassign [run_tafso gmid -temp 0] code output
+    list $code [string match "*no temperature '0' (temperatures: -40, 27, 85)*" $output]
 } -result {1 1}
 
 test gmid-cli-jobs {a job count below 1 fails} -body {

@@ -117,8 +117,36 @@ test model-unknown-corner {a corner that the tables do not have fails} -body {
 test model-missing-table {a device width without a table fails with its name} -body {
     set sizes [::tafso::sizes::load]
     dict set sizes gm_unit core w 3.3
-    list [catch {::tafso::predict::gm_unit tt $sizes} message] [string match "no gm/ID table for pfet_01v8_lvt w 3.3 at tt*" $message]
+    list [catch {::tafso::predict::gm_unit tt $sizes} message] [string match "no gm/ID table for pfet_01v8_lvt w 3.3 at tt_27c*" $message]
 } -result {1 1}
+
+test model-point {a corner alone keeps its supply and temperature, and a crossing takes the tables of its temperature} -body {
+    set corner [::tafso::predict::point ss]
+    set crossing [::tafso::predict::point {ss 1.95 -40}]
+    list [dict get $corner vdd] [dict get $corner temp] [dict get $corner site] \
+        [dict get $crossing vdd] [dict get $crossing temp] [dict get $crossing site] [dict get $crossing cap]
+} -result {1.62 85 ss_85c 1.95 -40 ss_m40c high}
+
+test model-point-temperature {a temperature without tables fails} -body {
+    list [catch {::tafso::predict::gm_unit {tt 1.8 0}} message] $message
+} -result {1 {no tables at 0 C (temperatures: -40, 27, 85)}}
+
+test model-point-garbled {a point of two words, or with a supply that is not a number, fails} -body {
+    list [catch {::tafso::predict::point {tt 1.8}} message] $message \
+        [catch {::tafso::predict::point {tt high 27}} message] $message
+} -result {1 {a point is a corner, or a corner, vdd and temperature: tt 1.8} 1 {vdd is not a positive number: high}}
+
+test model-gm-unit-supply {at one corner and temperature the unit's Gm rises with the supply, in both orders of asking} -body {
+    set low [dict get [::tafso::predict::gm_unit {tt 1.62 27}] gm]
+    set high [dict get [::tafso::predict::gm_unit {tt 1.95 27}] gm]
+    list [expr {$high > $low}] [expr {[dict get [::tafso::predict::gm_unit {tt 1.62 27}] gm] == $low}]
+} -result {1 1}
+
+test model-gbw-temperature {the OTA's GBW falls from -40 C to 85 C at every corner} -body {
+    lmap corner {tt ss ff} {
+        expr {[dict get [::tafso::predict::ota_gbw [list $corner 1.8 -40]] gbw] > [dict get [::tafso::predict::ota_gbw [list $corner 1.8 85]] gbw]}
+    }
+} -result {1 1 1}
 
 test model-gm-unit-trend {the unit's Gm at fixed bias is lowest at ss and highest at ff} -body {
     set values [lmap corner {ss tt ff} {dict get [::tafso::predict::gm_unit $corner] gm}]
@@ -132,10 +160,18 @@ test model-missing-bias {a bias file without the shift current fails} -body {
 } -result {1 {no bias value gm_unit it}}
 
 # COMMAND LINE
-test model-predict-command {tafso predict prints both figures at every corner} -body {
+test model-predict-command {tafso predict prints both figures at every corner, supply and temperature} -body {
     set output [exec [info nameofexecutable] [file join $test_root bin tafso] predict]
-    list [regexp -all -line {^(tt|ss|ff) gm_unit gm_uav=[0-9.]+ } $output] [regexp -all -line {^(tt|ss|ff) ota gbw_mhz=[0-9.]+ } $output]
-} -result {3 3}
+    list [regexp -all -line {^(tt|ss|ff) (1.62|1.8|1.95) (-40|27|85) gm_unit gm_uav=[0-9.]+ } $output] \
+        [regexp -all -line {^(tt|ss|ff) (1.62|1.8|1.95) (-40|27|85) ota gbw_mhz=[0-9.]+ } $output]
+} -result {27 27}
+
+test model-predict-option {tafso predict with an unknown option or one without its value fails} -body {
+    list [catch {exec [info nameofexecutable] [file join $test_root bin tafso] predict -process ss} message] \
+        [string match "*unknown option '-process'*" $message] \
+        [catch {exec [info nameofexecutable] [file join $test_root bin tafso] predict -temp} message] \
+        [string match "*option '-temp' has no value*" $message]
+} -result {1 1 1 1}
 
 test model-predict-unknown-corner {tafso predict at a corner the tables lack fails} -body {
     list [catch {exec [info nameofexecutable] [file join $test_root bin tafso] predict -corner nokit} message] \
@@ -145,8 +181,9 @@ test model-predict-unknown-corner {tafso predict at a corner the tables lack fai
 # A CROSSING OF SUPPLY AND TEMPERATURE
 # The model rows hold at every crossing of supply and temperature with each
 # corner's process. ss at 1.95 V and -40 C is none of the three sign-off
-# corners, and the bench runs there on the committed schematic netlists.
-proc crossing_bench {kind cell corner vdd temp} {
+# corners, and the bench runs there on the committed schematic netlists, with
+# the sign-off's ngspice settings in the start-up file of HOME.
+proc crossing_bench {kind cell corner vdd temp {process ""}} {
     set folder [file join $::test_root build tests model_crossing_$kind]
     file delete -force $folder
     file mkdir $folder
@@ -155,10 +192,15 @@ proc crossing_bench {kind cell corner vdd temp} {
     set handle [open [file join $folder header.spice] w]
     puts $handle [join [list "* $corner temp=$temp vdd=$vdd" {*}$models ".temp $temp" ".param vdd=$vdd"] \n]
     close $handle
+    ::tafso::jobs::spiceinit $folder
     set saved [array get ::env SIGNOFF_*]
-    array set ::env [list SIGNOFF_CORNER $corner SIGNOFF_PROCESS [dict get $site process] SIGNOFF_VDD $vdd \
+    set home [array get ::env HOME]
+    if {$process eq ""} {
+        set process [dict get $site process]
+    }
+    array set ::env [list SIGNOFF_CORNER $corner SIGNOFF_PROCESS $process SIGNOFF_VDD $vdd \
         SIGNOFF_TEMP $temp SIGNOFF_SEED 1 SIGNOFF_DIR $folder SIGNOFF_HEADER [file join $folder header.spice] \
-        SIGNOFF_NETLIST [file join $::test_root cells $cell.spice]]
+        SIGNOFF_NETLIST [file join $::test_root cells $cell.spice] HOME $folder]
     try {
         set here [pwd]
         cd $::test_root
@@ -169,6 +211,8 @@ proc crossing_bench {kind cell corner vdd temp} {
             unset ::env($name)
         }
         array set ::env $saved
+        unset ::env(HOME)
+        array set ::env $home
     }
     return $output
 }
@@ -193,6 +237,11 @@ test model-bench-crossing-gbw {the GBW bench at ss, 1.95 V, -40 C predicts there
     list [expr {abs($predicted / $expected - 1) < 1e-5}] [expr {[::tafso::modelbench::figure $output error_pct] <= 15}]
 } -result {1 1}
 
+test model-bench-process {a bench whose corner and process disagree fails} -body {
+    list [catch {crossing_bench gm gm_unit ss 1.95 -40 ff} message] \
+        [string match "*corner ss has process ss in the tables, not ff*" $message]
+} -result {1 1}
+
 # SECOND CALCULATION
 # numpy interpolates the same table entries on its own and forms gm = (gm/ID) x ID
 # with the shift sink's divider 1 / (1 + R gds), and GBW = gm / (2 pi C) with C
@@ -204,15 +253,38 @@ test model-checker {numpy agrees with tafso predict on the unit Gm and the OTA G
     set core [dict get $sizes gm_unit core]
     set vsd [expr {[dict get [::tafso::gmid::corners] tt vdd] - [::tafso::predict::value [::tafso::predict::bias] gm_unit core_drain_v]}]
     set checker [file join $test_root tests checker model_check.py]
-    set table [::tafso::gmid::path [dict get $core model]_w[string map {. p} [dict get $core w]] tt]
+    set table [::tafso::gmid::path [dict get $core model]_w[string map {. p} [dict get $core w]] tt_27c]
     set sink [dict get $sizes gm_unit shift_sink]
     set status [catch {exec python3 $checker $table [dict get $core l] $vsd [dict get $unit vsg] \
-        [expr {[dict get $core w] * [dict get $core nf]}] [::tafso::gmid::path nfet_01v8_w2 tt] [dict get $sink l] \
+        [expr {[dict get $core w] * [dict get $core nf]}] [::tafso::gmid::path nfet_01v8_w2 tt_27c] [dict get $sink l] \
         [dict get $unit gate_v] [expr {[dict get $unit shift_current] / ([dict get $sink w] * [dict get $sink nf])}] \
         [dict get $unit shift_current] [dict get $unit resistance] [dict get $unit gm] \
         [dict get $ota gm] [dict get $ota capacitance] [dict get $ota gbw]} output]
     puts $output
     set status
 } -result 0
+
+# The same at ss, 1.95 V, -40 C, with the tables named and the core's VSD and
+# the MIM factor of the high capacitors written out
+test model-checker-crossing {numpy agrees with tafso predict at ss, 1.95 V, -40 C} -body {
+    set unit [::tafso::predict::gm_unit {ss 1.95 -40}]
+    set ota [::tafso::predict::ota_gbw {ss 1.95 -40}]
+    set sizes [::tafso::sizes::load]
+    set core [dict get $sizes gm_unit core]
+    set sink [dict get $sizes gm_unit shift_sink]
+    set checker [file join $test_root tests checker model_check.py]
+    set status [catch {exec python3 $checker [file join $test_root gmid pfet_01v8_lvt_w2p7_ss_m40c.tbl] \
+        [dict get $core l] 1.35 [dict get $unit vsg] \
+        [expr {[dict get $core w] * [dict get $core nf]}] [file join $test_root gmid nfet_01v8_w2_ss_m40c.tbl] [dict get $sink l] \
+        [dict get $unit gate_v] [expr {[dict get $unit shift_current] / ([dict get $sink w] * [dict get $sink nf])}] \
+        [dict get $unit shift_current] [dict get $unit resistance] [dict get $unit gm] \
+        [dict get $ota gm] [dict get $ota capacitance] [dict get $ota gbw] 1.1282} output]
+    puts $output
+    set status
+} -result 0
+
+test model-checker-arguments {the checker with an argument missing fails} -body {
+    catch {exec python3 [file join $test_root tests checker model_check.py] 1 2 3}
+} -result 1
 
 cleanupTests

@@ -45,7 +45,7 @@ proc ::tafso::modelbench::figure {text name} {
 
 proc ::tafso::modelbench::environment {} {
     set found [dict create]
-    foreach name {CORNER DIR HEADER NETLIST VDD} {
+    foreach name {CORNER DIR HEADER NETLIST PROCESS TEMP VDD} {
         if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
             error "SIGNOFF_$name is not set; run this bench through signoff"
         }
@@ -189,8 +189,12 @@ proc ::tafso::modelbench::bench {kind} {
         }
     }
     set place [environment]
+    set point [::tafso::predict::point [list [dict get $place corner] [dict get $place vdd] [dict get $place temp]]]
+    if {[dict get $point process] ne [dict get $place process]} {
+        error "corner [dict get $place corner] has process [dict get $point process] in the tables, not [dict get $place process]"
+    }
     lassign $prediction command figure
-    set predicted [dict get [$command [dict get $place corner]] $figure]
+    set predicted [dict get [$command [dict get $point name]] $figure]
     set deck [${kind}_deck [dict get $place header] [dict get $place netlist] [::tafso::predict::bias]]
     set text [simulate [file join [dict get $place dir] $kind] $deck]
     set measured [figure $text [lindex $figures 0]]

@@ -1,5 +1,7 @@
 # gmid/sweeps.tcl with a width that is not a number
 dict set corners tt {process tt vdd 1.8 temp 27 res typ cap typ}
+set supplies {1.8}
+set temperatures {27}
 set vds {0.1 0.9}
 set vsb {0 0.4}
 set vgs_step 0.02

@@ -8,9 +8,12 @@ from scipy.interpolate import RegularGridInterpolator
 RELATIVE = 0.005
 
 # GBW = gm / (2 pi C), with C summed from its parts: C1 with the Gm-unit inputs
-# and wiring, the 16 x 16 um MIM at 2.0 fF/um2 and 0.15 fF/um of perimeter, and
-# 0.34 pF of the OTA's own
-LOAD = 2.5e-12 + (2.0e-15 * 16 * 16 + 0.15e-15 * 64) + 0.34e-12
+# and wiring, the 16 x 16 um MIM at 2.0 fF/um2 and 0.15 fF/um of perimeter at
+# tt, times the corner's factor, and 0.34 pF of the OTA's own
+
+
+def load(mim_factor):
+    return 2.5e-12 + mim_factor * (2.0e-15 * 16 * 16 + 0.15e-15 * 64) + 0.34e-12
 
 
 def read(path):
@@ -58,14 +61,18 @@ def divider(path, length, vds, density, current, resistance):
 
 
 def main():
+    arguments = sys.argv[1:]
+    if len(arguments) not in (15, 16):
+        raise SystemExit("model_check.py: 15 arguments, and the MIM factor as an optional 16th")
     (path, length, vds, vgs, width, sink_path, sink_length, gate, density, current, resistance,
-     unit_gm, ota_gm, capacitance, gbw) = sys.argv[1:]
+     unit_gm, ota_gm, capacitance, gbw) = arguments[:15]
+    capacitance_expected = load(float(arguments[15]) if len(arguments) == 16 else 1.0)
     expected_gm = gm(path, float(length), float(vds), float(vgs), float(width)) * divider(
         sink_path, float(sink_length), float(gate), float(density), float(current), float(resistance))
-    expected_gbw = float(ota_gm) / (2 * math.pi * LOAD)
+    expected_gbw = float(ota_gm) / (2 * math.pi * capacitance_expected)
     checks = [
         ("unit gm", float(unit_gm), expected_gm),
-        ("OTA capacitance", float(capacitance), LOAD),
+        ("OTA capacitance", float(capacitance), capacitance_expected),
         ("OTA GBW", float(gbw), expected_gbw),
     ]
     failed = False

@@ -1,0 +1,19 @@
+# The model rows of signoff/modulator.limits.toml with gbw_model at 1.9 V in
+# place of 1.95 V and gm_model without 85 C
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "gm_model"
+figure = "gm_model.error_pct"
+max = 15
+at = {temp = [-40, 27], vdd = [1.62, 1.8, 1.95]}
+
+[[spec]]
+name = "gbw_model"
+figure = "gbw_model.error_pct"
+max = 15
+at = {temp = [-40, 27, 85], vdd = [1.62, 1.8, 1.9]}

@@ -11,7 +11,7 @@ tafso is plain Tcl 8.6. It writes netlists and ngspice decks, drives ngspice 45 
 | `make signoff` | writes the netlists from the sizes, draws the layouts and signs off the stage |
 | `make check` | runs the tests, then the same sign-off |
 
-`make pending` prints the open items, `make budget` times the CI stand-in under the stage's simulation settings (CI budget note), `tclsh benches/design/settings_study.tcl` and `tclsh benches/budget/decisions.tcl` rerun the study that chose those settings, `tclsh benches/sndr_post.tcl CODES` measures the SNDR of a code stream (SNDR and behavioural loop note), `tclsh benches/design/bias.tcl wake|temperature|startup|gm|sleep` characterises the bias cell (bias note), `tclsh benches/design/leakage.tcl -cell CELL` tallies a cell's sleep leakage (leakage note), `tclsh benches/design/dac.tcl KIND` and `tclsh benches/design/dac_second.tcl` characterise the DAC's sleep scheme and its matching (DAC note), and `bin/tafso help` lists the tool's own commands: `netlist` writes a cell's netlist from the sizes, `gmid` writes the gm/ID tables (gm/ID tables note), `predict` gives the unit transconductance and the OTA's gain-bandwidth at each corner from those tables, and `centroid` checks the matched arrays of a cell's layout (centroid check note).
+`make pending` prints the open items, `make budget` times the CI stand-in under the stage's simulation settings (CI budget note), `tclsh benches/design/settings_study.tcl` and `tclsh benches/budget/decisions.tcl` rerun the study that chose those settings, `tclsh benches/sndr_post.tcl CODES` measures the SNDR of a code stream (SNDR and behavioural loop note), `tclsh benches/design/bias.tcl wake|temperature|startup|gm|sleep` characterises the bias cell (bias note), `tclsh benches/design/leakage.tcl -cell CELL` tallies a cell's sleep leakage (leakage note), `tclsh benches/design/dac.tcl KIND` and `tclsh benches/design/dac_second.tcl` characterise the DAC's sleep scheme and its matching (DAC note), and `bin/tafso help` lists the tool's own commands: `netlist` writes a cell's netlist from the sizes, `gmid` writes the gm/ID tables (gm/ID tables note), `predict` gives the unit transconductance and the OTA's gain-bandwidth from those tables at each corner, supply and temperature of the model rows (`-corner`, `-vdd` and `-temp` pick one), and `centroid` checks the matched arrays of a cell's layout (centroid check note).
 
 ## Sign-off
 

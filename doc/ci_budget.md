@@ -22,7 +22,7 @@ The fixed work is about 47 CPU-minutes: the comparator_offset and dac_mismatch r
 |---|---|---|
 | comparator_offset, 90 runs | 2.2 min, 1.2 to 1.6 s a run (26 min and 9.5 to 18.5 s a run with the ramp bench and the previous comparator) | comparator offset note, Cost |
 | ota_loop, 9 AC runs | 1.5 min | OTA loop bench, below |
-| gm_model and gbw_model, 6 runs | 8 s | model benches, below |
+| gm_model and gbw_model, 54 runs | 58 s | model benches, below |
 | one fault's copy, rebuild of every cell and extraction of the comparator | 11 s (copy 0.04 s, `make cells layout` 7.3 s, `signoff extract` of the comparator 3.2 s) | a copy of the working tree (git ls-files), `patch -p1 < tests/faults/ota_pair_quartered.patch`, each step under /usr/bin/time, 2026-12-21 |
 | extraction of the OTA and the unit in the same copy | 11.8 s | the same |
 
@@ -165,9 +165,9 @@ The OTA has 83 transistors and two pair dummies in its extracted netlist, agains
 
 ## Model benches and the unit transconductor
 
-gm_model and gbw_model are command benches with no transient. Each corner runs one operating point and one AC point of the extracted cell (the unit at 1 kHz, the OTA at 10 MHz) after tafso's prediction. Run again from the run folders of `signoff run signoff/modulator.toml -j 8` with its SIGNOFF_ variables set and without its ngspice start-up file, one gm_model run took 0.8 s and one gbw_model run 1.7 s of CPU, model reading included, so the six runs add about 8 CPU-seconds. A whole sign-off (`signoff run signoff/modulator.toml -j 6`, with other runs on the machine) took 344 s of wall time and 29 CPU-minutes, most of it the 90 comparator_offset runs as before.
+gm_model and gbw_model are command benches with no transient. Each runs at every crossing of 1.62, 1.8 and 1.95 V with -40, 27 and 85 C at each corner, 27 points a row, and each point runs tafso's prediction, one operating point and one AC point of the extracted cell (the unit at 1 kHz, the OTA at 10 MHz). Run again from the run folders at ss, 1.95 V, -40 C of `signoff run signoff/modulator.toml -v`, with its SIGNOFF_ variables and its ngspice start-up file, one gm_model run took 0.87 s and one gbw_model run 1.27 s of CPU, prediction and model reading included. The 54 runs therefore cost about 58 CPU-seconds, against about 8 s for the six runs at the sign-off corners alone.
 
-The tests added with the unit take about 50 s of CPU: tests/gmid.test about 30 s, most of it three spot checks that load the kit through its library file, tests/model_bench.test about 10 s and tests/gm_unit_runner.test about 8 s. The mismatch runs of the unit (`tclsh benches/design/gm_unit.tcl -samples 30`, 90 runs) are a design study and do not run in CI.
+The tests that come with the unit and the model rows take about 75 s of CPU (`time tclsh tests/all.tcl` on each file): tests/gmid.test 40 s, most of it three spot checks that load the kit through its library file and the reading of all 63 tables, tests/model_bench.test 26 s with the two bench runs at ss, 1.95 V, -40 C, and tests/gm_unit_runner.test about 8 s. The mismatch runs of the unit (`tclsh benches/design/gm_unit.tcl -samples 30`, 90 runs) are a design study and do not run in CI.
 
 The clean-clone run of commit 4b6bcef (`bash .ci/run` with an empty HOME, 8 cores) took 412 s in all: 11 s of installing, 122 s of tests and 279 s of sign-off, against 401 s with the OTA alone.
 

@@ -89,17 +89,43 @@ The steering holds the HD3 at tt and ss, but at ff the core carries 1.7 times th
 
 ## Prediction
 
-`bin/tafso predict` gives the unit's Gm at the sizing bias from the corner's tables (gm/ID tables note). The shift current is it times the width ratio of SSP to MT, the resistance comes from the resistor table of the corner, the core's source-gate voltage is vdd less the shifted input common mode, and Gm is (gm/ID) ID of the core from the pfet_01v8_lvt table at that voltage, with VSD taken as vdd less 0.6 V (design/bias.tcl). The resistance is four times that of one 20 um segment from the resistor table of the corner, as the resistors are drawn. The output conductance of the shift sink in series with the resistor divides the signal by 1 + R gds before it reaches the core gate (0.96 at every corner), and gds comes from the nfet_01v8 table of 2 um fingers at the sink's current density, since the 16 um sink lies in a width bin without a table. The prediction leaves out the 1 % of the signal current that the sinks and the core's own drain conductance take at the folding node.
+`bin/tafso predict` gives the unit's Gm at the sizing bias from the tables of the corner and temperature (gm/ID tables note), at any of the three supplies. The shift current is it times the width ratio of SSP to MT, and the resistance is four times that of one 20 um segment from the resistor table, as the resistors are drawn. The core's source-gate voltage is vdd less the shifted input common mode, and Gm is (gm/ID) ID of the core from the pfet_01v8_lvt table at that voltage, with VSD taken as vdd less 0.6 V (design/bias.tcl). The output conductance of the shift sink in series with the resistor divides the signal by 1 + R gds before it reaches the core gate (0.96 at every point), and gds comes from the nfet_01v8 table of 2 um fingers at the sink's current density, since the 16 um sink lies in a width bin without a table. The prediction leaves out the 1 % of the signal current that the sinks and the core's own drain conductance take at the folding node.
 
-The gm_model bench (`tclsh benches/model.tcl gm`, a command bench of signoff/modulator.toml) runs the prediction for the corner and measures the extracted cell at 1 kHz with the deck that lib/tafso/modelbench.tcl writes, both outputs held at 0.565 vdd and both bias pins fed with the sizing's currents. The sign-off run `signoff run signoff/modulator.toml -j 6` on the tree of the commit that last changes this note gave:
+The gm_model bench (`tclsh benches/model.tcl gm`, a command bench of signoff/modulator.toml) runs the prediction at the corner, supply and temperature of its sign-off run and measures the extracted cell there at 1 kHz with the deck that lib/tafso/modelbench.tcl writes, both outputs held at 0.565 vdd and both bias pins fed with the sizing's currents. The sign-off run `signoff run signoff/modulator.toml -v` on the tree of the commit that adds this table gave:
 
-| corner | predicted (uA/V) | measured (uA/V) | error_pct |
-|---|---|---|---|
-| tt | 52.76 | 52.58 | 0.34 |
-| ss | 40.88 | 40.58 | 0.73 |
-| ff | 69.89 | 69.83 | 0.08 |
+| corner | vdd (V) | temperature (C) | predicted (uA/V) | measured (uA/V) | error_pct |
+|---|---|---|---|---|---|
+| tt | 1.62 | -40 | 44.33 | 43.95 | 0.86 |
+| tt | 1.62 | 27 | 44.16 | 43.79 | 0.87 |
+| tt | 1.62 | 85 | 44.33 | 43.89 | 1.01 |
+| tt | 1.8 | -40 | 55.51 | 55.45 | 0.10 |
+| tt | 1.8 | 27 | 52.76 | 52.58 | 0.34 |
+| tt | 1.8 | 85 | 51.55 | 51.20 | 0.69 |
+| tt | 1.95 | -40 | 65.35 | 65.53 | 0.27 |
+| tt | 1.95 | 27 | 60.21 | 60.12 | 0.15 |
+| tt | 1.95 | 85 | 57.76 | 57.43 | 0.58 |
+| ss | 1.62 | -40 | 39.72 | 39.53 | 0.50 |
+| ss | 1.62 | 27 | 40.23 | 40.05 | 0.43 |
+| ss | 1.62 | 85 | 40.88 | 40.58 | 0.73 |
+| ss | 1.8 | -40 | 49.98 | 50.13 | 0.29 |
+| ss | 1.8 | 27 | 48.08 | 48.06 | 0.06 |
+| ss | 1.8 | 85 | 47.47 | 47.18 | 0.62 |
+| ss | 1.95 | -40 | 58.73 | 59.11 | 0.63 |
+| ss | 1.95 | 27 | 54.70 | 54.73 | 0.06 |
+| ss | 1.95 | 85 | 52.91 | 52.63 | 0.52 |
+| ff | 1.62 | -40 | 47.38 | 46.88 | 1.07 |
+| ff | 1.62 | 27 | 46.81 | 46.38 | 0.94 |
+| ff | 1.62 | 85 | 46.80 | 46.22 | 1.25 |
+| ff | 1.8 | -40 | 59.14 | 58.95 | 0.33 |
+| ff | 1.8 | 27 | 56.01 | 55.78 | 0.41 |
+| ff | 1.8 | 85 | 54.53 | 54.15 | 0.70 |
+| ff | 1.95 | -40 | 69.89 | 69.83 | 0.08 |
+| ff | 1.95 | 27 | 64.22 | 64.02 | 0.30 |
+| ff | 1.95 | 85 | 61.38 | 61.04 | 0.55 |
 
-tests/model_bench.test has the bench's cases, and tests/checker/model_check.py recomputes the tt prediction in numpy from the same tables, gm = (gm/ID) ID of the core and the divider 1 / (1 + R gds) of the sink, each by its own interpolation.
+The error stays within 1.25 % against the row's 15 %. Gm rises by 30 to 48 % from 1.62 to 1.95 V, because the input common mode and with it the core's overdrive follow vdd.
+
+tests/model_bench.test has the bench's cases, among them a run at ss, 1.95 V, -40 C on the schematic, and tests/checker/model_check.py recomputes the prediction at tt, 1.8 V, 27 C and at ss, 1.95 V, -40 C in numpy from the same tables, gm = (gm/ID) ID of the core and the divider 1 / (1 + R gds) of the sink, each by its own interpolation.
 
 ## Current and size
 
@@ -110,6 +136,6 @@ The architecture names nfet_01v8 and pfet_01v8 as the core transistors. The core
 ## Open points
 
 - Tuned to 50 uA/V, the HD3 at 0.3 V misses -57 dB at ss and ff (Tuning above), pending as tafso:gm_unit:tuned_linearity.
-- The replica loop that sets it is not built, so the unit is measured and predicted at the sizing's currents, pending as tafso:gm_unit:replica_bias.
+- The bias cell's replica loop sets the shift current (bias note, Gm loop), but the model rows still measure and predict the unit at the sizing's fixed currents, pending as tafso:gm_unit:replica_bias.
 - The current (86 uA at tt) and the extracted device count (36) are over the plan's budgets.
 - No noise analysis was run, and no xschem schematic was drawn.

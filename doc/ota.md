@@ -164,21 +164,47 @@ A factor of 2 in gain is 6 dB and a swapped sign moves a margin by 180 degrees, 
 
 ## Gain-bandwidth model
 
-`bin/tafso predict` gives the OTA's gain-bandwidth at each corner as gm / (2 pi C) from the corner's tables (gm/ID tables note).
+`bin/tafso predict` gives the OTA's gain-bandwidth as gm / (2 pi C) from the tables of the corner and temperature (gm/ID tables note).
 
 - The tail current is read from the table of the 25 um tail fingers at the bias diode's gate-source voltage, which comes from the table of the 2.5 um diode, and at the tail's own drain voltage. The two lie in different width bins, and the width ratio of 80 would give 800 uA where the tables and the cell give 877 uA at tt.
 - The pair's gm is (gm/ID) ID from the nfet_01v8_lvt table at half the tail current, with its source one gate-source voltage under the 0.9 V input common mode (solved with the tail current by fixed point) and its drain at the gate-source voltage of the n booster, whose own drain is taken as 0.9 V.
-- C is the 2.5 pF load of each output, CCP or CCN at the corner (2.0 fF/um2 and 0.15 fF/um of perimeter at tt, times 1.128 at ss and 0.880 at ff, read from the kit's MIM model at 1 MHz) and 0.34 pF for the cell's own output capacitance, the figure of the `cout` run at tt, 27 C.
+- C is the 2.5 pF load of each output, CCP or CCN at the corner's capacitors (2.0 fF/um2 and 0.15 fF/um of perimeter at tt, times 1.128 at ss and 0.880 at ff, read from the kit's MIM model at 1 MHz) and 0.34 pF for the cell's own output capacitance, the figure of the `cout` run at tt, 27 C.
 
-The gbw_model bench (`tclsh benches/model.tcl gbw`) measures the extracted cell in open loop with that load, the inputs held at 0.9 V for DC through 1 GH inductors and an ideal level shift, and reads the gain-bandwidth as |A| f at 10 MHz. On the schematic at tt, |A| f stays within 0.05 % of 425.3 MHz from 1 to 100 MHz, so the frequency does not matter. The sign-off run `signoff run signoff/modulator.toml -j 6` on the tree of the commit that last changes the unit transconductor note gave:
+Every voltage of the prediction is held by the bias file (the 0.9 V input common mode and booster drain) or by the bias currents, so it does not move with the supply. The gbw_model bench (`tclsh benches/model.tcl gbw`) runs the prediction at the corner, supply and temperature of its sign-off run and measures the extracted cell there in open loop with that load, the inputs held at 0.9 V for DC through 1 GH inductors and an ideal level shift. It reads the gain-bandwidth as |A| f at 10 MHz. On the schematic at tt, |A| f stays within 0.05 % of 425.3 MHz from 1 to 100 MHz, so the frequency does not matter. The sign-off run `signoff run signoff/modulator.toml -v` on the tree of the commit that adds this table gave:
 
-| corner | predicted (MHz) | measured (MHz) | error_pct |
-|---|---|---|---|
-| tt | 416.7 | 421.7 | 1.18 |
-| ss | 342.9 | 347.6 | 1.35 |
-| ff | 538.8 | 541.5 | 0.49 |
+| corner | vdd (V) | temperature (C) | predicted (MHz) | measured (MHz) | error_pct |
+|---|---|---|---|---|---|
+| tt | 1.62 | -40 | 529.8 | 529.5 | 0.05 |
+| tt | 1.62 | 27 | 416.7 | 418.8 | 0.50 |
+| tt | 1.62 | 85 | 343.8 | 347.2 | 0.96 |
+| tt | 1.8 | -40 | 529.8 | 532.3 | 0.46 |
+| tt | 1.8 | 27 | 416.7 | 421.7 | 1.18 |
+| tt | 1.8 | 85 | 343.8 | 350.3 | 1.85 |
+| tt | 1.95 | -40 | 529.8 | 533.8 | 0.75 |
+| tt | 1.95 | 27 | 416.7 | 423.3 | 1.56 |
+| tt | 1.95 | 85 | 343.8 | 352.1 | 2.35 |
+| ss | 1.62 | -40 | 515.7 | 517.9 | 0.43 |
+| ss | 1.62 | 27 | 408.3 | 415.1 | 1.64 |
+| ss | 1.62 | 85 | 342.9 | 347.6 | 1.35 |
+| ss | 1.8 | -40 | 515.7 | 520.5 | 0.94 |
+| ss | 1.8 | 27 | 408.3 | 417.7 | 2.25 |
+| ss | 1.8 | 85 | 342.9 | 350.4 | 2.15 |
+| ss | 1.95 | -40 | 515.7 | 522.0 | 1.21 |
+| ss | 1.95 | 27 | 408.3 | 419.2 | 2.60 |
+| ss | 1.95 | 85 | 342.9 | 352.0 | 2.59 |
+| ff | 1.62 | -40 | 538.8 | 536.7 | 0.40 |
+| ff | 1.62 | 27 | 418.4 | 418.8 | 0.11 |
+| ff | 1.62 | 85 | 341.1 | 342.3 | 0.35 |
+| ff | 1.8 | -40 | 538.8 | 539.7 | 0.17 |
+| ff | 1.8 | 27 | 418.4 | 422.2 | 0.90 |
+| ff | 1.8 | 85 | 341.1 | 346.0 | 1.41 |
+| ff | 1.95 | -40 | 538.8 | 541.5 | 0.49 |
+| ff | 1.95 | 27 | 418.4 | 424.1 | 1.34 |
+| ff | 1.95 | 85 | 341.1 | 348.1 | 2.00 |
 
-Both benches are tested in tests/model_bench.test, and tests/checker/model_check.py recomputes the tt figure as gm / (2 pi C), with C summed from the stated parts.
+The error stays within 2.6 % against the row's 15 %. The gain-bandwidth falls by 34 to 37 % from -40 to 85 C with the mobility of the pair, and the measured figure rises by 0.8 to 1.7 % from 1.62 to 1.95 V, which the prediction leaves out.
+
+Both benches are tested in tests/model_bench.test, and tests/checker/model_check.py recomputes the figure at tt, 1.8 V, 27 C and at ss, 1.95 V, -40 C as gm / (2 pi C), with C summed from the stated parts.
 
 ## Faults
 
