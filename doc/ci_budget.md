@@ -165,7 +165,7 @@ The OTA has 83 transistors and two pair dummies in its extracted netlist, agains
 
 ## Model benches and the unit transconductor
 
-gm_model and gbw_model are command benches with no transient. Each runs at every crossing of 1.62, 1.8 and 1.95 V with -40, 27 and 85 C at each corner, 27 points a row, and each point runs tafso's prediction, one operating point and one AC point of the extracted cell (the unit at 1 kHz, the OTA at 10 MHz). Run again from the run folders at ss, 1.95 V, -40 C of `signoff run signoff/modulator.toml -v`, with its SIGNOFF_ variables and its ngspice start-up file, one gm_model run took 0.87 s and one gbw_model run 1.27 s of CPU, prediction and model reading included. The 54 runs therefore cost about 58 CPU-seconds, against about 8 s for the six runs at the sign-off corners alone.
+gm_model and gbw_model are command benches with no transient. Each runs at every crossing of 1.62, 1.8 and 1.95 V with -40, 27 and 85 C at each corner, 27 points a row, and each point runs tafso's prediction, one operating point and one AC point of the extracted cell (the unit at 1 kHz, the OTA at 10 MHz). Run again from the run folders at ss, 1.95 V, -40 C of `signoff run signoff/modulator.toml -v`, with its SIGNOFF_ variables and its ngspice start-up file, one gm_model run took 0.87 s and one gbw_model run 1.27 s of CPU, prediction and model reading included. The 54 runs therefore cost about 58 CPU-seconds, against about 8 s for the six runs at the sign-off corners alone. In the clean-clone run of commit 08bcccf (`bash .ci/run` with an empty HOME, 8 cores) the 27 gm_model runs took 5 s and the 27 gbw_model runs 6 s of wall time (times of their run folders), and the whole run took 480 s: 8 s of installing and the pending list, 270 s of tests and 202 s of sign-off. On the same machine the tests of commit 4000604, before this change, took 255 s of wall time and 327 s of CPU (`tclsh tests/all.tcl` in a clone), and those of commit 08bcccf 267 s and 342 s.
 
 The tests that come with the unit and the model rows take about 75 s of CPU (`time tclsh tests/all.tcl` on each file): tests/gmid.test 40 s, most of it three spot checks that load the kit through its library file and the reading of all 63 tables, tests/model_bench.test 26 s with the two bench runs at ss, 1.95 V, -40 C, and tests/gm_unit_runner.test about 8 s. The mismatch runs of the unit (`tclsh benches/design/gm_unit.tcl -samples 30`, 90 runs) are a design study and do not run in CI.
 
