@@ -94,7 +94,12 @@ proc ::tafso::gmid::label {temp} {
     string map {- m . p} [format %gc $temp]
 }
 
-# Every corner at every temperature, named CORNER_LABEL, as a dict of the
+# The name of a corner's tables at one temperature, for example ss_m40c
+proc ::tafso::gmid::site {corner temp} {
+    return ${corner}_[label $temp]
+}
+
+# Every corner at every temperature, named as above, as a dict of the
 # corner's keys with its temperature and the highest supply as vdd
 proc ::tafso::gmid::sites {{path ""}} {
     set corners [corners $path]
@@ -102,7 +107,7 @@ proc ::tafso::gmid::sites {{path ""}} {
     set sites [dict create]
     dict for {name corner} $corners {
         foreach temp [temperatures $path] {
-            dict set sites ${name}_[label $temp] [dict merge $corner [dict create corner $name vdd $vdd temp $temp]]
+            dict set sites [site $name $temp] [dict merge $corner [dict create corner $name vdd $vdd temp $temp]]
         }
     }
     return $sites

@@ -68,7 +68,7 @@ proc ::tafso::predict::point {where} {
         error "no tables at [dict get $point temp] C (temperatures: [join $temperatures {, }])"
     }
     dict set point corner $name
-    dict set point site ${name}_[::tafso::gmid::label [lindex $temperatures $index]]
+    dict set point site [::tafso::gmid::site $name [lindex $temperatures $index]]
     dict set point name [join [list $name [dict get $point vdd] [dict get $point temp]]]
     return $point
 }

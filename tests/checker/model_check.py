@@ -7,11 +7,10 @@ from scipy.interpolate import RegularGridInterpolator
 
 RELATIVE = 0.005
 
+
 # GBW = gm / (2 pi C), with C summed from its parts: C1 with the Gm-unit inputs
 # and wiring, the 16 x 16 um MIM at 2.0 fF/um2 and 0.15 fF/um of perimeter at
 # tt, times the corner's factor, and 0.34 pF of the OTA's own
-
-
 def load(mim_factor):
     return 2.5e-12 + mim_factor * (2.0e-15 * 16 * 16 + 0.15e-15 * 64) + 0.34e-12
 
