@@ -1,6 +1,6 @@
 # Bias
 
-The bias cell makes every current of the stage from a delta-VBE core. It gives a zero-TC current for the DAC, the ladder and the OTA, and a replica loop sets the unit transconductor's shift current so that the units' Gm follows 1/R of a res_high_po resistor. Enable low turns every branch off, and a ready detector tells the stage when the filtered bias line carries 90 % of its current.
+The bias cell makes every current of the stage from a delta-VBE core. It gives a zero-TC current for the DAC, the ladder and the OTA, and a replica loop sets the unit transconductor's shift current so that the units' Gm roughly follows 1/R of a res_high_po resistor. Enable low turns every branch off, and a ready detector tells the stage when the filtered bias line carries 90 % of its current.
 
 The schematic is cells/bias.spice, written by `bin/tafso netlist bias` from the BIAS section of design/sizes.tcl, and the layout is layout/bias.tcl. The replica takes the unit's own size groups (shift, shift_sink, core, bias_n), so it cannot drift from the unit.
 
@@ -30,7 +30,7 @@ The dac and ladder outputs carry one reference current each. The DAC, the quanti
 - **Start-up.** In sleep SU holds k at vdd. After enable the long pair SN and SM pulls k down, and SI lifts vng until the core's copy in SP pulls k back up, at about half of the core current. SI then stays off. k has a static pull-down, so the core also starts when the supply comes up with enable already high.
 - **Sleep.** Enable low pulls the pfet gate lines (vpg, v3, vz, vpb, x, rd) to vdd and the nfet lines (vng, nz, dn, nt, yd, y) to vss, opens the divider of the replica's input common mode and takes ready low. Every pfet that sees vdd in sleep is hvt, or at l 0.5 um or more.
 - **Replica of the unit.** RSP, RSN, SSP, SSN, CP and CN are copies of the unit's level shift, shift sinks and core. The inputs of both sides sit on vcm, 0.565 vdd from the divider RT and RB. RN and RM copy the two shift sinks, and RA returns their current to vcm through RD, so the divider carries almost no load, also while the shift current settles. DLS and DLP move gp down and gn up by the same current, which puts a differential step of (DLS + DLP) times R on the core gates at the unit's own gate common mode and through the unit's own divider of the shift sinks' output conductance.
-- **Gm loop.** x integrates on CX the difference I(CP) - I(CN) less the current of RG. It sets the shift current through PT and MT, the unit's it diode, so Gm settles where Gm (DLS + DLP) R equals I(RG). All three come from the zero-TC lines, so Gm R is set by width ratios, and the width of RG sets Gm to 50 uA/V at tt. PL and OL limit the shift current to about twice its need. Without them the loop can run the shift sinks out of saturation, where the core's difference current collapses and x locks at its rail, as the first version of the loop did at its DC operating point.
+- **Gm loop.** x integrates on CX the difference I(CP) - I(CN) less the current of RG. It sets the shift current through PT and MT, the unit's it diode, so Gm settles where Gm (DLS + DLP) R equals I(RG). All three come from the zero-TC lines, and the width of RG sets Gm to 50 uA/V at tt. The loop's gain is low, so Gm R still moves with process and temperature. PL and OL limit the shift current to about twice its need. Without them the loop can run the shift sinks out of saturation, where the core's difference current collapses and x locks at its rail, as the first version of the loop did at its DC operating point.
 - **Ready.** YA copies 0.88 of the unfiltered line vz into the diode YD, YN mirrors it onto y, and YB sources the filtered line's copy against it. y rises once the filtered line carries more than 0.88 of the unfiltered one. I1N and I1P set the first inverter's threshold low, where YN is already saturated, and YH holds y up once ready has risen. YH carries about 1.5 uA against the 11 uA of YN at tt (a DC run of YH alone), so by hand the filtered line must fall to about 0.76 of its current to take ready low again. That release point was not simulated.
 
 The cell has 94 devices in the schematic: 64 transistors, nine pnps, 19 resistor segments and two capacitors. The extracted netlist has the same 94 devices and 409 wiring capacitors.
@@ -106,7 +106,7 @@ Run `tclsh benches/design/bias.tcl gm`. One unit transconductor (cells/gm_unit.s
 | ss | 41.24 | 94.88 | 3.913 |
 | ff | 58.00 | 71.62 | 4.154 |
 
-Gm times R stays within 6.2 % of its tt value at ss and 0.4 % at ff. The rerun with the pfet ODP gives the same figures. At the fixed bias currents of the unit transconductor note (Characterisation), the same product moves by -12 % at ss and +14 % at ff. The cause of the remaining 6 % at ss was not studied. The plan allows a residual of 10 % between the RC and the Gm/C factor.
+These are the three sign-off corners. At ff, 85 C the residual exceeds the plan's 10 %. Gm times R stays within 6.2 % of its tt value at ss and 0.4 % at ff. The rerun with the pfet ODP gives the same figures. At the fixed bias currents of the unit transconductor note (Characterisation), the same product moves by -12 % at ss and +14 % at ff. The cause of the remaining 6 % at ss was not studied. The plan allows a residual of 10 % between the RC and the Gm/C factor.
 
 ### Start-up
 

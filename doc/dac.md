@@ -13,7 +13,7 @@ The schematic is cells/dac.spice, written by `bin/tafso netlist dac` from the DA
 | ref_n | input | the bias's dac current, sourced into the n diode |
 | ref_p | input | the bias's dac_p current, sourced into the short mirror of the p diode |
 | d0 to d6 | input | thermometer code from the latch bank |
-| db0 to db6 | input | its complement |
+| db0 to db6 | input | its complement, switching with d and crossing it at half the supply |
 | i1p, i1n | output | DAC1, into the front-end integrator's virtual grounds |
 | i2p, i2n | output | DAC2, into the summing node |
 | vdd, vss | supply | 1.8 V nominal |
@@ -101,7 +101,7 @@ The references charge the lines alone: gp must fall 1.38 V on 67 pF with the 8.3
 
 ### What ready must see
 
-After a sleep of up to a second, DAC1 is within 1 % of its current 31 to 35 ns after the bias's ready on the schematic (short sleep) and up to 137 ns after it (slept at ss, 85 C), which is 280 ns after enable at the worst. The stage's ready, which releases the integrators and the latches, must therefore wait for the bias's ready and for 300 ns after enable. For 0.1 % it must wait 0.5 us after a short sleep and 4 us after a second at 85 C. After the first enable following power-up it must wait 15 us. The bias's ready detector does not see the DAC's lines, and no cell holds the loop for these times yet. Both are on the pending list (tafso:dac:ready_wait, tafso:dac:first_enable). With 300 ns the stage's enable-to-valid figure, about t_ready plus 36 samples, would be about 0.86 us against the 1 us limit.
+After a sleep of up to a second, DAC1 is within 1 % of its current 31 to 35 ns after the bias's ready on the schematic (short sleep) and up to 137 ns after it (slept at ss, 85 C), which is 280 ns after enable at the worst. The stage's ready, which releases the integrators and the latches, must therefore wait for the bias's ready and for 300 ns after enable. For 0.1 % it must wait 0.5 us after a short sleep and 4 us after a second at 85 C. After the first enable following power-up it must wait 15 us, which fails the 1 us enable-to-valid row. The bias's ready detector does not see the DAC's lines, and no cell holds the loop for these times yet. Both are on the pending list (tafso:dac:ready_wait, tafso:dac:first_enable). With 300 ns the stage's enable-to-valid figure, about t_ready plus 36 samples, would be about 0.86 us against the 1 us limit.
 
 ### Charge at enable
 
@@ -172,7 +172,7 @@ The prediction holds within 7 %. With two 4/20 um devices in series per n source
 
 ## Glitch
 
-The sign-off bench benches/dac_glitch.sp toggles bit 3 of both DACs every period, driven by an ideal complementary pair of 100 ps ramps that cross at half the supply, and integrates each DAC's differential output over one period after a crossing, less an ideal step at the crossing. Figures of the extracted cell from `signoff run`:
+The sign-off bench benches/dac_glitch.sp toggles bit 3 of both DACs every period, driven by an ideal complementary pair of 100 ps ramps that cross at half the supply, and integrates each DAC's differential output over one period after a crossing, less an ideal step at the crossing. A skew between d and db takes charge at every unit transition, which the glitch bench, with its ideal pair, does not see. Figures of the extracted cell from `signoff run`:
 
 | corner | DAC1 rising (fC) | DAC1 falling (fC) | delay (ps) | sum against the step's charge (%) | DAC2 rising, falling (fC) | DAC2 delay (ps) | DAC2 sum (%) |
 |---|---|---|---|---|---|---|---|

@@ -20,7 +20,7 @@ The schematic is cells/gm_unit.spice, written by `bin/tafso netlist gm_unit` fro
 | it | input | 2 uA into the cell, shift current and so the transconductance |
 | vdd, vss | supply | 1.8 V nominal |
 
-Each input draws the shift current, 4 uA at the sizing bias, from its driver. Gm is defined as the difference of the two output currents per volt of differential input, with both outputs held at their common mode, so a load of R on each side gives a differential voltage gain of Gm R.
+Each input draws the shift current, 4 uA at the sizing bias, from its driver. The unit has no enable. Its core conducts whenever its inputs sit well below vdd, also with ib and it off, so in sleep its inputs must be pulled to vdd. Gm is defined as the difference of the two output currents per volt of differential input, with both outputs held at their common mode, so a load of R on each side gives a differential voltage gain of Gm R.
 
 ## Characterisation
 

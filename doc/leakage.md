@@ -1,6 +1,6 @@
 # Sleep leakage
 
-With en low the stage keeps vdd, so it draws leakage only, and the powerdown row holds the stage to 2 uA. We tally the transistors that are off in sleep, cell by cell, by model, width and length, with the drain current that they carry. Every figure is at ff, 1.95 V and 85 C.
+With en low the stage keeps vdd, and the powerdown row holds it to 2 uA. The OTA's reference divider has no enable and keeps its 9 uA in sleep, which fails that row. The cells below draw leakage only. We tally the transistors that are off in sleep, cell by cell, by model, width and length, with the drain current that they carry. Every figure is at ff, 1.95 V and 85 C.
 
 ## Method
 

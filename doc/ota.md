@@ -71,13 +71,13 @@ The cell has 83 transistors, 3 resistors and 2 capacitors.
 | ff, 1.95 V, 27 C | 1.062 | 1.130 | 0.511 | 1.576 | 152 (TAIL) |
 | ff, 1.95 V, 85 C | 1.033 | 1.148 | 0.481 | 1.575 | 80 (INP) |
 
-Run B: `tclsh benches/design/ota.tcl op -corner all` on cells/ota.spice. The supply current includes the 10 uA of each bias input and the 9 uA of the divider. It is 1.09 mA at tt against the plan's 1.0 mA. The reference vcm is 1.016, 0.915 and 1.101 V at 1.8, 1.62 and 1.95 V, so the output common mode sits from 45 mV below it (ss, -40 C) to 47 mV above it (ff, 85 C).
+Run B: `tclsh benches/design/ota.tcl op -corner all` on cells/ota.spice. The supply current includes the 10 uA of each bias input and the 9 uA of the divider. It is 1.09 mA at tt against the plan's 1.0 mA. The reference vcm is 1.016, 0.915 and 1.101 V at 1.8, 1.62 and 1.95 V, so the output common mode sits from 45 mV below it (ss, -40 C) to 47 mV above it (ff, 85 C). The divider has no enable, so its 9 uA also flows in sleep.
 
 ## Loop gain and phase margin
 
 benches/ota_loop.sp builds two networks around the OTA and breaks each at the OTA inputs by Middlebrook's double injection, with a voltage and a current run as separate copies of the network. The post script benches/ota_loop_post.tcl combines Tv and Ti (lib/tafso/loop.tcl).
 
-- Unity-gain network: each output feeds the opposite input through an ideal level shift (a bench element) that puts the inputs at 0.9 V and passes the differential signal unchanged. Each output carries C1 (2.2 pF), 0.25 pF for the Gm-unit inputs and 0.05 pF of wiring. The loop gain at 1 kHz and the crossover (ugf_hz) come from this network.
+- Unity-gain network: each output feeds the opposite input through an ideal level shift (a bench element) that puts the inputs at 0.9 V and passes the differential signal unchanged. Each output carries C1 (2.2 pF), 0.25 pF for the Gm-unit inputs and 0.05 pF of wiring. The units' inputs also load the outputs resistively through their level shifts, which this network leaves out, so in the stage the loop gain falls with every unit on x1. The loop gain at 1 kHz and the crossover (ugf_hz) come from this network.
 - Integrator network: 20 kohm from a 0.9 V source to each virtual ground, C1 from each output back to its virtual ground, 0.1 pF of DAC output on each virtual ground, and the Gm-unit and wiring load on each output. An inductive servo of 1 GH holds the differential output at DC, because C1 leaves the OTA open there. This network is swept from 1 MHz, where its loop gain is 39 to 43 dB. At low frequency the feedback through C1 into Rin rises with frequency, and the loop gain crosses 0 dB upward near 1 kHz, which is not a stability crossover.
 
 The Gm-unit, wiring and DAC loads are estimates until integrator2 and the DAC are drawn. phase_margin_deg is the lower of the two margins. The unity-gain loop was first taken as the worst case for phase margin. The design review (second review, case 2) showed that it is not, and on our cell the integrator network is the lower at every point, by about 8 degrees.
@@ -110,7 +110,7 @@ Schematic, run C (`signoff sim signoff/modulator.toml ota_loop --schematic`, all
 | ff, 27 C | 79.6 | 400 | 82.2 | 856 | 74.0 |
 | ff, 85 C | 77.4 | 328 | 81.8 | 690 | 73.7 |
 
-The unity crossover is the gain-bandwidth with the real load, so the 200 MHz target holds with at least 64 % to spare. The 80 dB target for A0 is missed at six of the nine points on the schematic, by up to 2.6 dB, and the 60 dB row holds with at least 17 dB.
+The unity crossover is the gain-bandwidth with the real load, so the 200 MHz target holds with at least 64 % to spare. The 80 dB target for A0 is missed at six of the nine points on the schematic, by up to 2.6 dB, and the 60 dB row holds with at least 17 dB in this network, and the units that integrator2 puts on x1 must be counted against that margin.
 
 ## Open-loop gain, swing and capacitances
 
